@@ -1,0 +1,225 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases through it by hand. A second reading
+of the plan added cases D1 to D4. The table keeps every fault found, how the
+design answers it, and the test or run that covers it. Each command runs from
+the project root. A cover marked *pending* comes with a part that is not built
+yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - Nothing returned C2, C1, C0 and the LSB array to their acquisition
+       states after a conversion, so each code carried the previous code's
+       low bits (s = 0.1 V gave 492, 580 or 595 after different codes).
+     - blocks the code rows
+     - In the twelfth conversion cycle ``cs_ctrl`` copies the result into the
+       output register, raises ``valid`` and closes the top-plate reset; the
+       plate drivers return to their acquisition states on the falling edge
+       of that cycle. Reset does the same.
+     - ``make code`` (code bench): ``zero_sum`` follows full scale positive,
+       ``one_group`` follows full scale negative, ``half_code_low_bits_12``
+       follows mid-scale. The logic bench that checks the driver states after
+       ``valid`` is *pending*.
+   * - R2
+     - The SAR truncated, so quantization reached 1 LSB and s = 0 was an
+       exact comparator tie.
+     - blocks ``code_typical``
+     - The acquisition states add half a code step (see D1), so the SAR
+       rounds.
+     - Code bench windows ``zero_sum`` (512.0), ``half_code_low_bits_12``
+       (572.48) and ``half_code_low_bits_15`` (527.46); Tcl tests
+       ``ideal-rounds`` and ``sum-code`` (``make test``).
+   * - R3
+     - A gate kicked to -0.3 V returns to 0 V within microseconds, after which
+       the held nodes leak.
+     - blocks droop and code rows
+     - ``cs_hold_rails`` keeps ``vneg`` at -0.30 V with a regulated charge
+       pump; every off gate on a held node, top plate or bridge node is
+       pulled to ``vneg``.
+     - Droop bench, code bench, startup bench (rows ``droop``,
+       ``code_corners``, ``startup``, ``startup_vneg``).
+   * - R4
+     - A group's three nodes droop together on 385 fF, so each group side may
+       leak 14.3 pA in total, while minimum lv NMOS at Vgs = 0 leak nanoamperes
+       at 85 C.
+     - blocks ``droop``
+     - Every device on a held node is of minimum width and reverse biased
+       during hold. The design target is 0.2 LSB in 360 us (see D2).
+     - Droop bench at ff_hot (``signoff sim signoff/cssar.toml droop --corner
+       ff_hot``).
+   * - R5
+     - A driver PMOS with its gate at VDD is only 0.08 V above VREF at 1.08 V
+       and leaks 50 to 85 pA into a held node at ff, 1.08 V, 85 C.
+     - blocks the crossing
+     - ``vpos`` (VREF + 0.35 V) from ``cs_hold_rails`` is the PMOS off level.
+     - Droop bench at ff_hot; the crossing run at ff, 1.08 V, 85 C is listed
+       in ``doc/design_notes.rst``.
+   * - R6
+     - With VCM = 0.40 V the reset switches were megohms at ss_cold, and at
+       ff_hot the low top plate sat below ground while off switches leaked.
+     - blocks ``code_corners``
+     - VCM = 0.30 V, off gates at ``vneg``, and an input common-mode range of
+       0.45 to 0.55 V.
+     - Code bench at ss_cold and ff_hot with the full-scale windows. The
+       full-scale windows at both common-mode ends are *pending*.
+   * - R7
+     - The bridge node had no DC path and no reset, so the operating point was
+       singular there.
+     - can void every run
+     - ``cs_top_reset`` resets each bridge node to VCM with the top plates.
+     - Every whole-channel run; signoff notes a run whose operating point
+       needed the transient fallback.
+   * - R8
+     - The sign selector stayed closed between strobes, so at ff_hot its
+       boosted gate decayed and the bus kept a stale value.
+     - breaks the product at 85 C
+     - The selector closes half a cycle before a group tracks and opens half a
+       cycle after its hold edge, so every strobe rebuilds its bootstrap.
+     - Code bench window ``same_sign_changing``. Two strobes 50 us apart at
+       ff_hot are *pending*.
+   * - R9
+     - A strobe one cycle after another, or a ninth strobe, gave a wrong code
+       without a flag.
+     - wrong code, no flag
+     - ``busy`` covers a strobe from acceptance through its hold edge and the
+       whole conversion; a strobe while ``busy`` is ignored and sets the
+       sticky ``overrun``.
+     - Logic bench cases for back-to-back strobes and a ninth strobe are
+       *pending*.
+   * - R10
+     - By the plan's figures CI took 35 to 41 minutes.
+     - CI at risk
+     - Code bench split into two parts of four windows, faults aimed at short
+       single-corner benches.
+     - Measured window time and CI wall time in ``doc/cpu_budget.rst``.
+   * - R11
+     - The rails add oxide stress: VDD - vneg must stay within 1.65 V, and a
+       bootstrapped gate must never meet ``vneg`` across one device.
+     - reliability
+     - Pre-drivers swing from ``vneg`` to VDD or from ground to ``vpos``;
+       bootstrap turn-off paths are cascoded; ``vneg`` is regulated.
+     - Rows ``startup_vneg`` and ``startup_vpos``; the largest device voltages
+       of the crossing runs are listed in ``doc/design_notes.rst``.
+   * - D1
+     - The N half's bridge node fell to -0.64 V when its LSB bits were set from
+       VREF, which turned its own reset switch on (1.6 LSB for codes ending in
+       12 to 15).
+     - blocks ``code_corners``
+     - During acquisition the N half holds C1 and l3 to l0 at ground and the P
+       half holds C2, C0 and l1 at VREF; every other node waits in its start
+       state. The offset is cancelled as before, half a step remains, and both
+       bridge nodes stay between about 0.17 V and 1.25 V.
+     - Code bench windows ``half_code_low_bits_12`` (572) and
+       ``half_code_low_bits_15`` (527).
+   * - D2
+     - At 20 kS/s all eight groups droop in one direction for 1,400 us in
+       total, so a channel that meets the droop row can lose several LSB on a
+       full-scale, same-sign window.
+     - breaks ``code_corners`` in the product
+     - Droop design target of 0.2 LSB per group in 360 us.
+     - A full-scale, same-sign window paced at 20 kS/s at ff_hot is *pending*.
+       It simulates about 460 us of the whole channel, which does not fit in
+       CI at the present simulation speed. The first droop measurement is in
+       ``doc/design_notes.rst``.
+   * - D3
+     - The start-up row passed with a dead rail or with ``vneg`` at -0.45 V,
+       which overstresses the pre-drivers.
+     - reliability
+     - ``vneg`` and ``vpos`` are regulated against VREF.
+     - Rows ``startup_vneg`` and ``startup_vpos``: each rail within 30 mV of
+       its target at every corner.
+   * - D4
+     - No bench reported the comparator offset under mismatch.
+     - largest untrimmed error unknown
+     - Comparator input pair sized for a small offset.
+     - Comparator bench with 30 fixed-seed samples at 0.30 V common mode, rows
+       ``comparator_offset_mean`` and ``comparator_offset_sigma``.
+
+Changes to the plan
+-------------------
+
+The plan changed in six places while the blocks were built. Each change was
+worked through with the same cases as the plan, and the table keeps what was
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Change and the case it answers
+     - Severity
+     - What was checked
+     - Covered by
+   * - C1
+     - The 62 plate drivers each shifted their own inputs to the hold rails
+       (22 MOSFETs a driver), and the whole channel ran at 52 s of CPU per
+       simulated microsecond, so no code bench could finish in CI. The group
+       bits (three a half) and the eight group off controls are now shifted
+       once, in 14 ``cs_level_shifter`` cells, and each driver is a NOR on
+       ``vneg``..VDD, a NAND on ground..``vpos`` and its output pair.
+     - blocks every channel row
+     - The held node still carries only the two minimum output devices, with
+       their gates at ``vneg`` and ``vpos`` while the group is off. No device
+       sees ``vpos`` against ``vneg``. A driver and two shifters were run from
+       power-up at ss_cold and ff_hot, through off, drive low and drive high.
+     - Droop bench (row ``droop``) and every code bench.
+   * - C2
+     - VCM had no source in the first netlist. It is now 0.3 VREF from a rhigh
+       divider in ``cs_top_reset`` (100 nA from VREF, 2 pF of MIM), so the
+       block gained a ``vref`` port.
+     - blocks every channel row
+     - A group's P and N start states are complementary, so tracking moves
+       almost no common-mode charge into VCM, and a slow VCM only shifts the
+       common mode, which the differential array rejects.
+     - Code bench. The VCM level at the first strobe is listed in
+       ``doc/design_notes.rst``.
+   * - C3
+     - The start-up wait of 256 cycles cost 128 us of every channel run, and
+       the first rails (regulated pumps with clocked comparators) made the
+       channel four times slower to simulate. The rails are now capacitive
+       dividers of VREF that settle within about 5 us, and ``busy`` stays high
+       for 32 cycles after reset.
+     - CI time
+     - The startup bench holds the settling time and both final values at
+       every corner, with about 100 nA of leakage and 250 fC packets on each
+       rail.
+     - Rows ``startup``, ``startup_vneg`` and ``startup_vpos``.
+   * - C4
+     - The droop bench holds group 0 at +FS only. The hold at -FS is the same
+       case with the halves swapped, because each half already has one node
+       at 1.0 V against a bus at 0 V and one at 0 V against a bus at 1.0 V.
+     - coverage
+     - Under nominal matching the halves differ only in the nodes that never
+       hold.
+     - Row ``droop``.
+   * - C5
+     - The rails are refreshed by ``rail_clk``, a quarter of ``clk`` made by
+       the logic, with four times the divider capacitance. Each refresh then
+       costs a quarter of the simulation time, and both edges of ``rail_clk``
+       fall on rising edges of ``clk``, away from the comparator decisions.
+     - CI time
+     - The rails' output resistance is unchanged (about 170 kohm), and their
+       charge from VREF is about 3 uA. The rails' 40 pF of MIM is the largest
+       area of the macro.
+     - Row ``startup`` and every channel bench.
+   * - C6
+     - The power bench ran a window paced at 20 kS/s, about 460 us of the whole
+       channel. It now runs one window at bench pacing and the idle power after
+       it, and spreads the window's energy above idle over a 400 us code
+       period.
+     - CI time
+     - A window at bench pacing holds the same eight strobes and one
+       conversion as a code period at 20 kS/s. Leakage during the longer holds
+       is in the idle power.
+     - Row ``power``.
