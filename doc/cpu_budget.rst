@@ -75,5 +75,5 @@ CI table
 
 With every bench completing, CI needs about 680 CPU-minutes, about 85 minutes
 on 8 cores, and the longest single run is about 40 minutes. The droop run and
-the ss_cold ripple run stop early today (see ``doc/design_notes.rst``), which
-leaves about 610 CPU-minutes.
+the ss_cold ripple run and the weight samples stop early today (see
+``doc/design_notes.rst``), which leaves about 390 CPU-minutes.

@@ -170,5 +170,5 @@ unit array not yet drawn. Each names the bench and corner that made it.
      - comparator bench, tt
 
 The full-scale codes fall short by 2 LSB at tt and 3 LSB at ff_hot, a gain
-about 0.45 % low. Droop is not yet measured on the final hold rails, because
-its run stops early in ngspice.
+about 0.45 % low. Droop and the group weights under mismatch are not yet
+measured on the final hold rails, because their runs stop early in ngspice.

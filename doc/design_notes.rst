@@ -140,8 +140,9 @@ wire estimate on every net and ``rshunt=1e15`` (1 fA at 1 V) moved the stop
 but did not end it. Leaving out the well diodes, the antenna diodes, or the
 rhigh VCM divider, each tried on a copy of the droop run at ff_hot, only moved
 the stop to a later edge, and ``itl4=100`` did not help. The cause is open.
-The droop bench and the ripple bench at ss_cold stop this way today, so their
-rows are on the pending list. The weight bench at tt completes.
+The droop bench, the ripple bench at ss_cold and every mismatch sample of the
+weight bench stop this way today, so their rows are on the pending list. The
+weight bench with nominal matching completes.
 
 Open findings
 -------------

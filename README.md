@@ -49,7 +49,7 @@ means the `signoff run` of `.ci/run`. `signoff/pending` lists every row that is 
 | code_typical | 2 LSB | 2.0 LSB (part 1: 244, 958, 512, 572, 423; part 2: 780, 66, 568, 527, 342) | tt | pre-run code | met |
 | code_corners | 3 LSB | 3.0 LSB at ff_hot (957 and 67 at full scale); 2.0 LSB at ss_cold, the same codes as tt | tt, ss_cold, ff_hot | pre-run code | met |
 | droop | 1.5 LSB | not measured, the run stops at 9.0 us; 1.15 LSB with stand-in rails | ff_hot | pre-run droop, dev deck | pending |
-| group_weight | 0.3 % | 0.0009 % with nominal matching; the 30 mismatch samples run in CI | tt | pre-run weight | see CI |
+| group_weight | 0.3 % | 0.0009 % with nominal matching; the mismatch samples stop early in ngspice | tt | pre-run weight, CI | pending |
 | supply_ripple | 1 LSB | 0 LSB at tt; the ss_cold run stops at 27.5 us | tt, ss_cold | pre-run ripple | pending |
 | power | 1 uW | 0.20 uW from VDD (2.85 uW from VREF) | tt | pre-run power | met |
 | startup | 100 us | 5.08 to 5.25 us | tt, ss_cold, ff_hot | pre-run startup | met |
