@@ -49,14 +49,17 @@ means the `signoff run` of `.ci/run`. `signoff/pending` lists every row that is 
 | code_typical | 2 LSB | 2.0 LSB (part 1: 244, 958, 512, 572, 423; part 2: 780, 66, 568, 527, 342) | tt | pre-run code | met |
 | code_corners | 3 LSB | 3.0 LSB at ff_hot (957 and 67 at full scale); 2.0 LSB at ss_cold, the same codes as tt | tt, ss_cold, ff_hot | pre-run code | met |
 | droop | 1.5 LSB | not measured, the run stops at 9.0 us; 1.15 LSB with stand-in rails | ff_hot | pre-run droop, dev deck | pending |
-| group_weight | 0.3 % | 0.0009 % with nominal matching; the mismatch samples stop early in ngspice | tt | pre-run weight, CI | pending |
+| group_weight | 0.3 % | 0.0009 % with nominal matching; of the mismatch samples, sample 11 gave 0.075 % and most others stop early in ngspice | tt | pre-run weight, CI | pending |
 | supply_ripple | 1 LSB | 0 LSB at tt; the ss_cold run stops at 27.5 us | tt, ss_cold | pre-run ripple | pending |
 | power | 1 uW | 0.20 uW from VDD (2.85 uW from VREF) | tt | pre-run power | met |
 | startup | 100 us | 5.08 to 5.25 us | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vneg | 30 mV | 6.9 to 29.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vpos | 30 mV | 3.6 to 27.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
-| comparator offset | mean within 1 mV, sigma 1.95 mV | mean -0.08 mV, sigma 1.27 mV (0.65 LSB) | tt, 30 samples | comparator bench, 30 fixed seeds | met |
+| comparator offset | mean within 1 mV, sigma 1.95 mV | mean -0.08 mV, sigma 1.27 mV (0.65 LSB) | tt, 30 samples | comparator bench, 30 fixed seeds, run outside signoff | expected met |
 | model_agreement, logic and flow rows | | not built | | | pending |
+
+The CI run repeated the code figures above exactly at tt and ff_hot. No whole CI run has completed
+yet. From the measured run times it takes about 80 minutes on 8 cores (`doc/cpu_budget.rst`).
 
 The full-scale codes are 2 LSB short at tt and 3 LSB short at ff_hot, a gain about 0.45 % low
 whose cause is open (`doc/design_notes.rst`). The hold rails draw about 3 uW from VREF, which the
