@@ -1,120 +1,97 @@
 * startup bench
+.include ../ip/cs_level_shifter.spice
 .include ../ip/cs_hold_rails.spice
 
-.param release=2u burst=40u
+.param release=2u busy_end=18u
+.option method=gear reltol=1e-4 trtol=1
 
-* Tighten the step control so the rail comparators resolve.
-* With gear and the default trtol a latch that resolves within one step stays at its
-* balance point, and reltol=1e-4 carries the well diode of vneg past clock edges.
-.option klu trtol=1 reltol=1e-4
-
-* power up the supply and the reference
+* power up the supplies and the reference, the loads on a supply of their own
 vdd vdd 0 pwl(0 0 1u {vdd})
+vdd_load vdd_load 0 pwl(0 0 1u {vdd})
 vref_source vref_source 0 pwl(0 0 1u {vref})
 rref vref_source vref 50
 
-* rail clock as the logic gates it
-* It runs at 2 MHz from reset release and through the conversion burst, and passes
-* one cycle in 16 otherwise. The sources add up in series, each idle outside its window.
-vclock_start clock_a 0 pulse(0 {vdd} {release} 2n 2n 248n 500n 28)
-vclock_idle clock_b clock_a pulse(0 {vdd} 20u 2n 2n 248n 8u 3)
-vclock_burst clock_c clock_b pulse(0 {vdd} {burst} 2n 2n 248n 500n 12)
-vclock_final clock_source clock_c pulse(0 {vdd} 50u 2n 2n 248n 8u 4)
-rclock clock_source clk 100
+* rail clock from a bridge-like source, a quarter of the 2 MHz clock, from reset release
+vclock clock_source 0 pulse(0 {vdd} {release} 2n 2n 998n 2u)
+rclock clock_source clk 1k
 
-xrails clk vref vpos vneg ready vdd 0 cs_hold_rails
-cready ready 0 2f
+xrails clk vref vpos vneg vdd 0 cs_hold_rails
 
-* load vneg with off paths from VDD, two minimum devices in series
-* 300 stacks leak about 50 nA at ff_hot, the count of the channel with stacked pre-drivers.
-xneg_top vdd vneg neg_mid vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 m=300
-xneg_bottom neg_mid vneg vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 m=300
-cneg_gates vneg 0 1p
+* load vneg with idle pre-drivers, half high and half low, about 100 nA at ff_hot
+xneg_high_a vdd_load vneg neg_high_m 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=54
+xneg_high_b neg_high_m vneg vneg 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=54
+xneg_low_a neg_low_m vdd_load vdd_load vdd_load sg13_lv_pmos w=0.3u l=0.13u ng=1 m=54
+xneg_low_b vneg vdd_load neg_low_m vdd_load sg13_lv_pmos w=0.3u l=0.13u ng=1 m=54
+cneg_gates vneg 0 0.5p
 
-* load vpos with off paths to ground
-xpos_top vpos vpos pos_mid vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 m=150
-xpos_bottom pos_mid vpos 0 vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 m=150
-cpos_gates vpos 0 1p
+* load vpos with idle pre-drivers, half high and half low, about 100 nA at ff_hot
+xpos_high_a vpos 0 pos_high_m 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=155
+xpos_high_b pos_high_m 0 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=155
+xpos_low_a pos_low_m vpos vpos vpos sg13_lv_pmos w=0.3u l=0.13u ng=1 m=155
+xpos_low_b 0 vpos pos_low_m vpos sg13_lv_pmos w=0.3u l=0.13u ng=1 m=155
+cpos_gates vpos 0 0.5p
 
-* dump 70 fC a cycle into vneg and draw as much from vpos during the burst
-ineg_burst 0 vneg pulse(0 7u {burst+505n} 2n 2n 8n 500n 10)
-ipos_burst vpos 0 pulse(0 7u {burst+505n} 2n 2n 8n 500n 10)
+* toggle two pre-drivers per rail in antiphase, about 250 fC from the rail on every edge
+* Their inputs are referred to the rail, as the level shifters of the channel drive them.
+* Toggling starts when busy falls, so settling is judged on the idle rails before that.
+vtoggle_neg toggle_neg vneg pulse(0 {vdd+0.3} {busy_end} 2n 2n 4u 8u)
+vtoggle_neg_b toggle_neg_b vneg pulse({vdd+0.3} 0 {busy_end} 2n 2n 4u 8u)
+xdrv_neg_pa drv_neg toggle_neg vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u ng=1
+xdrv_neg_na drv_neg toggle_neg vneg 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdrv_neg_pb drv_neg_b toggle_neg_b vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u ng=1
+xdrv_neg_nb drv_neg_b toggle_neg_b vneg 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+cdrv_neg drv_neg 0 165f
+cdrv_neg_b drv_neg_b 0 165f
+vtoggle_pos vpos toggle_pos pulse(0 {vref+0.35} {busy_end} 2n 2n 4u 8u)
+vtoggle_pos_b vpos toggle_pos_b pulse({vref+0.35} 0 {busy_end} 2n 2n 4u 8u)
+xdrv_pos_pa drv_pos toggle_pos vpos vpos sg13_lv_pmos w=1u l=0.13u ng=1
+xdrv_pos_na drv_pos toggle_pos 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdrv_pos_pb drv_pos_b toggle_pos_b vpos vpos sg13_lv_pmos w=1u l=0.13u ng=1
+xdrv_pos_nb drv_pos_b toggle_pos_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+cdrv_pos drv_pos 0 185f
+cdrv_pos_b drv_pos_b 0 185f
 
 * pass the reference value to the control section
 vref_value vref_value 0 {vref}
-vdd_value vdd_value 0 {vdd}
 
-.save v(vneg) v(vpos) v(ready) i(vdd) v(vref_value) v(vdd_value)
+.save v(vneg) v(vpos) v(vref_value)
 
 .control
-echo "running the rails from power-up: fast clock from 2 us, idle from 16 us, burst at 40 us"
-tran 5n 82u 0 50n uic
+echo "running the rails from power-up, clock from 2 us, toggling load from 18 us"
+tran 10n 30u 0 100n uic
 
-let vref_param = v(vref_value)[0]
-let vdd_param = v(vdd_value)[0]
-
-* average the rails over two idle clock periods at the end
+* average the final values after the last charge packet has recovered
 let vneg_final = 1e9
 let vpos_final = 1e9
-let supply_avg = 1e9
-meas tran vneg_final avg v(vneg) from=58u to=74u
-meas tran vpos_final avg v(vpos) from=58u to=74u
-meas tran supply_avg avg i(vdd) from=58u to=74u
+meas tran vneg_final avg v(vneg) from=28u to=30u
+meas tran vpos_final avg v(vpos) from=28u to=30u
 
-* find the last time either rail was outside its 10 % band before the burst
-let before = (time gt 2e-6) * (time lt 40e-6)
+* find the last time a rail was outside its 10 % band before busy falls
+let idle = time lt 18e-6
 let neg_out = abs(v(vneg) - vneg_final) gt 0.1 * abs(vneg_final)
 let pos_out = abs(v(vpos) - vpos_final) gt 0.1 * abs(vpos_final)
-let t_neg = vecmax(neg_out * before * time)
-let t_pos = vecmax(pos_out * before * time)
+let t_neg = vecmax(neg_out * idle * time)
+let t_pos = vecmax(pos_out * idle * time)
 let t_last = t_neg
-if t_pos gt t_neg
+if t_pos gt t_last
   let t_last = t_pos
 end
 
-* find when ready first rose
-let ready_high = (v(ready) gt 0.5 * vdd_param) * (time gt 2e-6)
-let t_ready = 1
-if vecmax(ready_high) gt 0
-  let t_ready = vecmin(time + (1 - ready_high) * 1)
-end
-
-* measure the largest move of either rail during the burst against its level before it
-let vneg_before = 1e9
-let vpos_before = 1e9
-meas tran vneg_before avg v(vneg) from=38u to=40u
-meas tran vpos_before avg v(vpos) from=38u to=40u
-let during = (time gt 40e-6) * (time lt 47e-6)
-let neg_move = vecmax(abs(v(vneg) - vneg_before) * during)
-let pos_move = vecmax(abs(v(vpos) - vpos_before) * during)
-
-* print nothing when a rail never settled or ready never rose
-if vneg_final gt 1e8 or vpos_final gt 1e8 or vneg_before gt 1e8 or supply_avg gt 1e8
-  echo "error: a rail measure failed, no figures printed"
+* print nothing when a rail is still outside its band at 17 us
+if vneg_final gt 1e8 or vpos_final gt 1e8 or t_last gt 17e-6
+  echo "error: a rail never settled, no figures printed"
 else
-  if t_last gt 38e-6 or t_ready gt 38e-6 or abs(vneg_final + 0.28) gt 0.1 or abs(vpos_final - vref_param - 0.35) gt 0.1
-    echo "error: a rail never settled or ready never rose, no figures printed"
-  else
-    let settle_us = (t_last - 2e-6) * 1e6
-    let ready_us = (t_ready - 2e-6) * 1e6
-    let vneg_error_mv = abs(vneg_final + 0.28) * 1e3
-    let vpos_error_mv = abs(vpos_final - (vref_param + 0.35)) * 1e3
-    let vneg_min_v = vecmin(v(vneg))
-    let conversion_move_mv = neg_move * 1e3
-    if pos_move gt neg_move
-      let conversion_move_mv = pos_move * 1e3
-    end
-    let idle_power_nw = -supply_avg * vdd_param * 1e9
-    echo "settle_us = $&settle_us"
-    echo "ready_us = $&ready_us"
-    echo "vneg_final_v = $&vneg_final"
-    echo "vpos_final_v = $&vpos_final"
-    echo "vneg_error_mv = $&vneg_error_mv"
-    echo "vpos_error_mv = $&vpos_error_mv"
-    echo "vneg_min_v = $&vneg_min_v"
-    echo "conversion_move_mv = $&conversion_move_mv"
-    echo "idle_power_nw = $&idle_power_nw"
-  end
+  let vref_param = v(vref_value)[0]
+  let settle_us = (t_last - 2e-6) * 1e6
+  let vneg_v = vneg_final
+  let vpos_v = vpos_final
+  let vneg_error_mv = abs(vneg_final + 0.30) * 1e3
+  let vpos_error_mv = abs(vpos_final - (vref_param + 0.35)) * 1e3
+  echo "settle_us = $&settle_us"
+  echo "vneg_v = $&vneg_v"
+  echo "vpos_v = $&vpos_v"
+  echo "vneg_error_mv = $&vneg_error_mv"
+  echo "vpos_error_mv = $&vpos_error_mv"
 end
 .endc
 .end

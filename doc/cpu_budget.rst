@@ -1,18 +1,21 @@
 CPU budget
 ==========
 
-The whole channel has about 1,120 MOSFETs, 180 MIM capacitors and the control
+The whole channel has about 850 MOSFETs, 180 MIM capacitors and the control
 logic in Icarus through d_cosim. A PSP MOSFET of the kit costs about 13 us of
 CPU per Newton iteration, so the device count and the number of time points
-set every run time. The channel takes about 200 time points per simulated
-microsecond and about 3 Newton iterations per point.
+set every run time. ngspice restarts its time step at every breakpoint of a
+source, so each clock edge costs about 19 time points even when nothing moves.
+An idle clock cycle takes about 39 points, a strobe cycle about 90 and a
+conversion cycle about 120 (profile of the discarded window at tt, drivers on
+level lines, ideal rails).
 
 Measured run times
 ------------------
 
-The figures below are the ngspice analysis times of single-thread runs on this
+The figures are the ngspice analysis times of single-thread runs on this
 machine, from ``signoff sim`` of the committed benches on the schematic
-netlists, one run per core.
+netlists, with eight runs sharing the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +23,33 @@ netlists, one run per core.
    * - Run
      - Simulated time
      - CPU time
-   * - code, one part at tt (five windows)
-     - 200 us
-     - 2,364 s (11.8 s per us)
+   * - code, one part at tt (six windows)
+     - 236 us
+     - 2,227 to 2,241 s (9.5 s per us)
    * - code, one part at ff_hot
-     - 200 us
-     - 2,330 to 2,381 s
-   * - ripple at tt
-     - 200 us
-     - 2,365 s
-   * - power at tt
-     - 109 us
-     - 1,187 s
+     - 236 us
+     - 2,274 to 2,289 s
+   * - droop at ff_hot, array side of one group
+     - 380 us
+     - 773 s
+   * - gain at tt
+     - 27 us
+     - 275 s
    * - startup, hold rails alone
      - 30 us
-     - about 30 s
-   * - comparator, one sample
-     - 82 us
-     - about 60 s
+     - about 12 s
+   * - switch bench at ff_hot
+     - 8 us
+     - about 9 s
+   * - leakage bench at ff_hot (operating point)
+     -
+     - about 2 s
 
-One 36 us window at tt therefore costs about 7.1 minutes, against 2.3
-minutes in the plan, a factor of 3.1.
+The first build took 11.8 s per simulated microsecond at tt. Of the changes,
+the drivers on level lines saved the most: with the rails replaced by sources,
+the discarded window went from 12 s to 7 s per microsecond. The divider rails
+and the stacked sampling switches take part of that back in the whole channel.
+The plan's aim of 4 s per microsecond is not reached.
 
 CI table
 --------
@@ -53,27 +62,32 @@ CI table
      - CPU estimate
    * - code
      - 6 (two parts at tt, ss_cold and ff_hot)
-     - 40 min a run
+     - 38 min a run
    * - ripple
      - 2 (tt, ss_cold)
-     - 40 min a run
+     - 33 min a run
    * - power
      - 1 (tt)
-     - 20 min
+     - 18 min
    * - droop
      - 1 (ff_hot)
-     - 30 min once it completes
+     - 13 min
    * - weight
      - 30 samples at tt
-     - 9 min a sample
+     - 1 to 2 min a sample while the runs stop early
+   * - gain
+     - 1 (tt)
+     - 5 min
    * - startup
      - 3, and 3 more for the planted fault
-     - 0.5 min a run
+     - 0.2 min a run
+   * - switch, leakage
+     - 1 each (ff_hot)
+     - under 0.2 min
    * - comparator
      - 30 samples at tt
      - 1 min a sample
 
-With every bench completing, CI needs about 680 CPU-minutes, about 85 minutes
-on 8 cores, and the longest single run is about 40 minutes. The droop run and
-the ss_cold ripple run and the weight samples stop early today (see
-``doc/design_notes.rst``), which leaves about 390 CPU-minutes.
+That is about 410 CPU-minutes, about 55 minutes on 8 cores, and the longest
+single run takes about 38 minutes. It misses the aim of 30 minutes on 8 cores
+and would take about 3.5 hours on a machine with 2 cores, past the CI limit.

@@ -79,7 +79,7 @@ Ports
      - differential input, sampled on the rising edge that ends a track cycle
    * - ``vref``
      - analog in
-     - 1.0 V reference of the DAC and of VCM
+     - 1.0 V reference of the DAC and of the hold rails
    * - ``clk``
      - in
      - 2 MHz clock
@@ -144,31 +144,41 @@ unit array not yet drawn. Each names the bench and corner that made it.
    * - Parameter
      - Figure
      - Run
-   * - Code error against round(512 + 448 s/VREF), eight windows
+   * - Code error against round(512 + 448 s/VREF), ten windows
      - 2.0 LSB
-     - code bench, tt and ss_cold
-   * - Code error, eight windows
-     - 3.0 LSB
+     - code bench, tt
+   * - Code error, ten windows
+     - 2.2 LSB
      - code bench, ff_hot
+   * - Code error, five windows of part 1
+     - 1.0 LSB
+     - code bench, ss_cold
    * - Code shift with 20 mV of 1 MHz ripple on VDD
      - 0 LSB
-     - ripple bench, tt
+     - ripple bench, tt and ss_cold
+   * - Droop of one group held 360 us, referred to the code
+     - 0.70 LSB
+     - droop bench, ff_hot
+   * - Signal path against the DAC
+     - -0.034 %
+     - gain bench, tt
    * - Analog power from VDD at 20 kS/s
-     - 0.20 uW
+     - 0.33 uW
      - power bench, tt
    * - Power from VREF at 20 kS/s
-     - 2.85 uW
+     - 2.74 uW
      - power bench, tt
    * - Hold-rail settling after reset
      - 5.1 to 5.3 us
      - startup bench, tt, ss_cold and ff_hot
    * - Comparator offset under mismatch
      - mean -0.08 mV, sigma 1.27 mV
-     - comparator bench, tt, 30 seeds, run outside signoff
+     - comparator bench, tt, 30 seeds, first build (block unchanged)
    * - Comparator decision time
      - 5.3 ns
      - comparator bench, tt
 
-The full-scale codes fall short by 2 LSB at tt and 3 LSB at ff_hot, a gain
-about 0.45 % low. Droop and the group weights under mismatch are not yet
-measured on the final hold rails, because their runs stop early in ngspice.
+The full-scale codes fall 1 to 2 LSB short, because the comparator misjudges
+its last decisions near full scale. The hold rails are capacitive dividers of
+VREF, which draw about 2.7 uW from the reference. The group weights under
+mismatch are not yet measured, because the weight runs stop early in ngspice.

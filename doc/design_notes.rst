@@ -47,6 +47,34 @@ of it through the gate. The switch of a group node was reduced from 4:2:1 to
 one minimum device per node, which halved the leakage of a group side (7.7
 and 3.1 pA against 18.1 and 7.2 pA at ff_hot).
 
+**The bootstrap link node overstressed its PMOS.** At the hold edge the kick
+on ``link`` lifted it to the bus voltage plus 0.9 V while ``gate`` had already
+fallen to ``vneg``, which put 1.99 V across XM6 and XM8 of the sampling switch
+at ff_hot (switch bench). A minimum PMOS clamp (XM15, gate ``trk``) now holds
+``link`` at VDD from the hold edge, and the cascode release device is 0.2 um
+long instead of 0.4 um, because its channel charge pulled ``gate`` 30 mV below
+``vneg`` at the track edge. The same change in the sign selector (a minimum
+clamp on each link node and shorter release devices) brought every switch,
+selector and bootstrap device to 1.643 V from gate to channel at ff_hot. With
+that selector the code bench at ss_cold stopped with "timestep too small" at
+49.4 us and 55.0 us, 170 ns after the selector opened, in both parts, so the
+selector is back at its first netlist. Its link node puts 1.91 V from gate to
+channel on a device at ff_hot, and the boosted NMOS of both blocks see up to
+2.21 V from gate to body while they conduct. Both rows are listed as open.
+
+**A wide link clamp stopped the selector at ss_cold.** A 0.5 um clamp on the
+selector's link node absorbed the closing kick, and the bus stuck at 0.26 V.
+A minimum clamp tracked.
+
+**Held nodes leaked through 1.3 V of gate oxide.** A switch NMOS with its gate
+at ``vneg`` lost 1.48 pA through its gate and 1.25 pA through its channel at
+ff_hot with the node at 1.0 V (leakage bench). The group switch is now a stack:
+one bus-side NMOS with the boosted gate, shared by the three nodes, and a
+node-side NMOS per node whose gate (``node_gate``) is boosted while tracking
+and pulled to ground through a cascode while holding. The node-side device
+then sees at most 1.0 V across its oxide. The node-side NMOS of a switch now
+leaks 0.90 pA at a node of 1.0 V and 0.41 pA at a node of 0 V.
+
 **The bootstrap release latched.** The node that releases the boosted gate
 could latch at ``vneg`` and keep the switch shut for the next strobe. A
 300 kohm rhigh resistor now lets a kick capacitor win over the clamp, the
@@ -69,8 +97,49 @@ a NOR, a NAND and its output pair (10 MOSFETs). The channel has about 1,100
 MOSFETs, and a first run with stand-in rails took 2.7 iterations a point and
 4 s per microsecond.
 
+**The drivers set the simulation time, not the rails.** With the rails
+replaced by sources, 56 us of the code bench at tt (power-up, reset and the
+discarded window) still took 510 s of CPU, and the window alone about 12 s per
+simulated microsecond. The 62 plate drivers held 620 of the 1,120 MOSFETs, with
+a NOR and a NAND in front of every output pair, and six more level shifters
+served the group bits. The drivers now sit on shared level lines. Each of the
+20 bits has a buffer (``cs_bit_buffer``) that drives its line to VREF or
+ground, the nodes that never hold are driven by their buffers directly, and
+each group node joins its line through two stacked NMOS and two stacked PMOS
+(``cs_plate_driver``) that only the group's off controls gate. While the group
+holds, the node-side NMOS gate is at ground and the inner one at ``vneg``, the
+node-side PMOS gate at VDD and the inner one at ``vpos``. The same run then took
+297 s, and the window about 7 s per microsecond. The channel has about 850
+MOSFETs. No isolated well is left in the drivers.
+
+**A shared level line puts a full volt across the inner NMOS.** A held node at
+0 V whose line sits at VREF leaks 1.22 pA through the inner NMOS (gate at
+``vneg``, 1.0 V from drain to source) and the node-side one at ff_hot, and the
+node-side PMOS loses 0.69 pA through its gate at VDD (leakage bench). A stacked
+driver on ground and VREF (tried on a copy, 14 MOSFETs a driver) leaked less,
+2.26 and 2.31 pA a node against 2.38 and 3.69 pA, but made the channel larger
+again. The leakage bench gives 0.95 LSB per group in 360 us at ff_hot, and the
+droop bench 0.70 LSB.
+
 Hold rails
 ----------
+
+**The regulated pump rails are not finished.** A first cut of the rails of the
+revised plan, two regulated charge pumps from VDD with switched-capacitor sense
+nodes and clocked comparators (103 MOSFETs), regulated at tt and ff_hot but not
+at ss_cold, where ``vneg`` reached only -0.12 V and the run stopped at 58 us. At
+tt it settled in 4.8 us but ``vneg`` sat 24 mV off its set point and the rails
+drew 116 nW, and at ff_hot ``vpos`` sat 86 mV high. The startup bench alone took
+8 to 11 minutes of CPU for 82 us. Its diode ladder for VCM drew 0.09 nA at tt,
+which charges the 2 pF VCM capacitor in milliseconds. The draft is kept in the
+history (commit "Draft regulated charge-pump hold rails"), and the channel
+still uses the capacitive dividers of VREF below. Two findings of that work
+carry over. A StrongARM that resolves within one time step of ngspice stays
+at its balance point or decides wrongly under method=gear with the default
+truncation tolerance and a maximum step of 1 ns or more, shown on a standalone
+comparator with inputs of 0.2 to 5 mV. A weak tail with trtol=1 cured it. The
+sense plates must return only after both comparators have decided, or the
+decision follows the plate.
 
 **The first rails were too slow to start and too heavy.** Regulated pumps
 with two clock dividers, resistor dividers and comparators (253 MOSFETs) took
@@ -105,8 +174,12 @@ Top plates and VCM
 ------------------
 
 **VCM had no source.** The first top-reset cell held only switches, and the
-``vcm`` net was driven by nothing. A 7:3 rhigh divider from VREF (100 nA) with
-2 pF of MIM now sets VCM to 0.3 VREF. The top plates return to VCM with almost
+``vcm`` net was driven by nothing. A 7:3 rhigh divider (100 nA) with 2 pF of MIM
+set VCM to 0.3 VREF. The divider now runs from VDD (about 120 nA, VCM = 0.3 VDD),
+so VREF carries the DAC charge alone and the power row reads the divider. It
+draws more than the 10 nA of the plan, because an rhigh divider of 10 nA would
+need about 62 mm of resistor and a diode ladder of that current cannot recharge
+VCM between windows. The top plates return to VCM with almost
 no common-mode charge, because the P and N start states of a group are
 complementary, so the divider's 2.1 Mohm source is enough.
 
@@ -131,33 +204,96 @@ relative tolerance the comparator's offset read the truncation error of its
 input ramp. The comparator bench sets ``reltol=1e-4``. The channel benches use
 the default, which their code figures do not depend on.
 
+**A smooth clock saved time points but broke the co-simulation.** A clock
+made of a tanh of a sine with 2 ns edges has no breakpoints, and an idle
+cycle then took 5 time points. The Icarus shim of d_cosim reported "time
+reversal" six times in the same run, because ngspice rejected time points
+after the logic had seen a clock edge. The bench clock stays a pulse source.
+
+**Relaxing the truncation tolerance stopped the channel.** ngspice lowers
+trtol from 7 to 1 for any circuit with XSPICE devices. ``set xtrtol=7`` cut
+the time points of a reset phase, but the run stopped with "timestep too
+small" at the first strobe, 3.3 ns after the clock edge, in the sign
+selector. The default stays.
+
 **Long runs stop with "timestep too small".** Whole-channel and core runs
 ended with "timestep too small" within a nanosecond of a clock or rail-clock
-edge, at 4, 9, 11, 13, 20, 27 or 157 us, and ngspice named the first diode of
-the netlist (an ``isolbox`` or antenna diode of the sign selector) or the node
-``vref``. Merging the private wells of the cascodes into the ``vneg`` well, a
-wire estimate on every net and ``rshunt=1e15`` (1 fA at 1 V) moved the stop
-but did not end it. Leaving out the well diodes, the antenna diodes, or the
-rhigh VCM divider, each tried on a copy of the droop run at ff_hot, only moved
-the stop to a later edge, and ``itl4=100`` did not help. The cause is open.
-The droop bench, the ripple bench at ss_cold and every mismatch sample of the
-weight bench stop this way today, so their rows are on the pending list. The
-weight bench with nominal matching completes.
+edge, and ngspice named the first diode of the netlist (an ``isolbox`` or
+antenna diode) or the node ``vref``. The name is only the first device that
+failed its convergence test. Merging wells, a wire estimate on every net and
+``rshunt=1e15`` (1 fA at 1 V) moved the stop but did not end it. The droop bench
+now sets reltol=1e-4 and trtol=1, which carried it to its end at ff_hot. The
+code bench at ss_cold stopped 170 ns after the selector opened with the
+selector's clamps and shorter release devices, and runs to its end with the
+first selector. The weight bench, which has no selector, stops at 28.3 us at the
+default tolerances and at 12.3 us with reltol=1e-4 and trtol=1, and a copy with
+every ``isolbox`` left out stopped at the same 28.3 us, naming a switch's
+antenna diode. The cause is open, and the group weights are not measured.
 
 Open findings
 -------------
 
-**The full-scale codes are 2 LSB short.** With stand-in rails at tt, part 1
-gave 244, 958, 512, 572 and 423 against 243.2, 960.0, 512.0, 572.5 and 422.4,
-and part 2 gave 780, 66, 568, 527 and 342 against 780.8, 64.0, 568.0, 527.5 and
-341.2. The error follows the sum, a gain about 0.45 % low, and its cause has
-not been found. The sampling-switch charge injection, the bridge parasitic and
-the settling of the top plates were each estimated at under 0.1 %.
+**The full-scale codes are 1 to 2 LSB short, and the comparator is the
+cause.** The first build gave 958 for 960 and 66 for 64 at tt, a gain that
+looked 0.45 % low. The gain bench compares one group's top-plate step with the
+C5 step on the same top plates and gives -0.034 % at tt (schematic), 0.15 LSB
+at full scale. C4 to C0 are binary against C5 within 0.008 %, and the LSB
+array is 0.47 % light from the bridge-node parasitic, at most 0.07 LSB. With
+the ideal code applied to the DAC (no comparator), full scale of eight groups
+gave 960.09 and 64.83 against 960.5 and 64.5. Stepping the channel's SAR path
+with the comparator on the top plates rejected 960 with a margin of 0.09 LSB
+and 959 with a margin of 1.09 LSB at +1 V, and kept 66 at -1 V, which it should
+have rejected by 1.15 LSB. The comparator therefore misjudges by more than one
+LSB toward mid-code after a run of the opposite decision. Doubling the DAC
+settling time and buffering the comparator's outputs changed no decision, and
+the top plates return within 0.1 LSB after the comparator's kickback. The tail
+node, which floats during reset, and the large input pair are the next
+suspects. These runs used the first build's drivers and rails in scratch
+copies. With the present netlists the code bench gives 958 at tt and at
+ff_hot and 959 at ss_cold.
 
 **Droop, first measurement.** Group 0 held 360 us at +FS with the bus at -FS,
-ff_hot, schematic array, with stand-in rails at -0.25 V and VREF + 0.35 V: the
-P nodes at 1.0 V lost 20, 27 and 40 mV (m5, m4, m3), about 12, 8 and 6 pA,
-and the group moved by 1.15 LSB. This meets the droop row of 1.5 LSB, but not
-the stretch of 1.0 LSB or the design target of 0.2 LSB. Each held node carries
-a minimum NMOS switch and the driver's output pair. Which of them leaks most
-was not measured.
+ff_hot, schematic array, with stand-in rails at -0.25 V and VREF + 0.35 V, moved
+by 1.15 LSB in the first build.
+
+**Droop on the stacked devices.** The same hold on the present netlists and
+the divider rails moves the group by 0.70 LSB (droop bench, ff_hot). Both nodes
+of a side drift up by about 20 mV, so most of the leakage is common to the two
+halves. The leakage bench lists every device on a held node at ff_hot (pA
+drawn from the node, total with its channel, gate and junction parts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device on the held node
+     - Node at 1.0 V, bus and line at 0 V
+     - Node at 0 V, bus and line at 1.0 V
+   * - First build: switch NMOS, gate at ``vneg``
+     - 2.75 (1.25, 1.48, 0.02)
+     - -1.23 (channel)
+   * - First build: driver NMOS, gate at ``vneg``
+     - 2.75 (1.25, 1.48, 0.02)
+     - 0.02
+   * - First build: driver PMOS, gate at ``vpos``
+     - -0.08
+     - -2.26 (-0.41, -0.73, -0.71)
+   * - Switch node-side NMOS, gate at ground
+     - 0.90 (0.31, 0.57, 0.02)
+     - -0.41 (channel)
+   * - Group switch node-side NMOS, gate at ground
+     - 1.44 (0.85, 0.57, 0.02)
+     - -1.22 (channel)
+   * - Group switch node-side PMOS, gate at VDD
+     - 0.04
+     - -2.05 (-0.34, -0.69, -0.71)
+   * - Node total, first build
+     - 5.42
+     - -3.48
+   * - Node total, present
+     - 2.38
+     - -3.69
+
+Gate tunnelling and junction current alone set a floor of about 0.36 LSB per
+group in 360 us (6.9 pA a group), so the design target of 0.25 LSB is out of
+reach with lv devices. A paced full-scale window at 20 kS/s adds up the droop
+of eight groups and has not been run.

@@ -43,9 +43,10 @@ yet and is listed in ``signoff/pending``.
      - A gate kicked to -0.3 V returns to 0 V within microseconds, after which
        the held nodes leak.
      - blocks droop and code rows
-     - ``cs_hold_rails`` keeps ``vneg`` at -0.30 V with a regulated charge
-       pump; every off gate on a held node, top plate or bridge node is
-       pulled to ``vneg``.
+     - ``cs_hold_rails`` keeps ``vneg`` at -0.30 V with a capacitive divider of
+       VREF refreshed at a quarter of ``clk`` (the regulated pumps of the plan
+       are not built, see R12). Every off gate of a top plate or bridge switch
+       is at ``vneg``, and the inner devices of every stack on a held node.
      - Droop bench, code bench, startup bench (rows ``droop``,
        ``code_corners``, ``startup``, ``startup_vneg``).
    * - R4
@@ -53,8 +54,9 @@ yet and is listed in ``signoff/pending``.
        leak 14.3 pA in total, while minimum lv NMOS at Vgs = 0 leak nanoamperes
        at 85 C.
      - blocks ``droop``
-     - Every device on a held node is of minimum width and reverse biased
-       during hold. The design target is 0.2 LSB in 360 us (see D2).
+     - Every device on a held node is of minimum width and stacked, with the
+       node-side gate at ground or VDD and the inner gate at ``vneg`` or
+       ``vpos`` during hold.
      - Droop bench at ff_hot (``signoff sim signoff/cssar.toml droop --corner
        ff_hot``).
    * - R5
@@ -106,10 +108,11 @@ yet and is listed in ``signoff/pending``.
      - The rails add oxide stress: VDD - vneg must stay within 1.65 V, and a
        bootstrapped gate must never meet ``vneg`` across one device.
      - reliability
-     - Pre-drivers swing from ``vneg`` to VDD or from ground to ``vpos``;
-       bootstrap turn-off paths are cascoded; ``vneg`` is regulated.
-     - Rows ``startup_vneg`` and ``startup_vpos``; the largest device voltages
-       of the crossing runs are listed in ``doc/design_notes.rst``.
+     - Level shifters swing from ``vneg`` to VDD or from ground to ``vpos``,
+       and bootstrap turn-off paths are cascoded. ``vneg`` comes from a
+       divider of VREF and is held within 30 mV of -0.30 V.
+     - Rows ``startup_vneg``, ``startup_vpos`` and ``switch_gate_channel``
+       (switch bench at ff_hot). The crossing runs are *pending*.
    * - D1
      - The N half's bridge node fell to -0.64 V when its LSB bits were set from
        VREF, which turned its own reset switch on (1.6 LSB for codes ending in
@@ -135,7 +138,7 @@ yet and is listed in ``signoff/pending``.
      - The start-up row passed with a dead rail or with ``vneg`` at -0.45 V,
        which overstresses the pre-drivers.
      - reliability
-     - ``vneg`` and ``vpos`` are regulated against VREF.
+     - ``vneg`` and ``vpos`` are set by capacitor ratios of VREF.
      - Rows ``startup_vneg`` and ``startup_vpos``: each rail within 30 mV of
        its target at every corner.
    * - D4
@@ -144,6 +147,122 @@ yet and is listed in ``signoff/pending``.
      - Comparator input pair sized for a small offset.
      - Comparator bench with 30 fixed-seed samples at 0.30 V common mode, rows
        ``comparator_offset_mean`` and ``comparator_offset_sigma``.
+
+Review of the first build
+-------------------------
+
+The first build was read block by block and its benches and post scripts
+were run on short cases. The table keeps each finding and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R12
+     - The rails are dividers of VREF refreshed at 500 kHz and VCM a divider
+       of VREF, so about 2.8 uW came from VREF, which the power row did not
+       read.
+     - hides a missed row
+     - VCM now comes from VDD, under the power row. The regulated pump rails
+       from VDD are not built: a first cut did not regulate at ss_cold (design
+       notes, hold rails), so the rails still draw from VREF.
+     - Rows ``power`` and ``power_vref`` (power bench, tt). ``power_vref`` is
+       *pending*.
+   * - R13
+     - Long runs stop with "timestep too small" within a nanosecond of a
+       clock edge, and CI took 106 minutes.
+     - rows unmeasured, CI time
+     - The drivers were rebuilt on shared level lines (about 850 MOSFETs
+       instead of 1,120), the droop and weight benches place only the array
+       side, and the droop bench tightens reltol to 1e-4 with trtol=1, which
+       carries it to its end. The weight runs still stop (design notes,
+       simulation set-up).
+     - Row ``droop`` (droop bench, ff_hot); CI wall time in
+       ``doc/cpu_budget.rst``. ``group_weight`` is *pending*.
+   * - R14
+     - Full-scale codes are 2 LSB short at tt and 3 LSB at ff_hot.
+     - blocks code rows at the first slip
+     - Not fixed. The gain bench puts the signal path within 0.04 % of the DAC,
+       and a stepped SAR run with the comparator on the top plates traced the
+       short codes to comparator decisions that miss by more than 1 LSB after a
+       run of opposite decisions (design notes, open findings).
+     - Row ``gain_error`` (gain bench, tt, -0.034 %); code windows
+       ``near_full_positive`` and ``near_full_negative``.
+   * - R15
+     - ``ripple_post`` passed a dead channel, and the droop post passed a
+       group that never sampled.
+     - a broken channel passes
+     - ``ripple_post`` fails when a clean code is more than 3 LSB from its
+       ideal. The droop post fails when a held node starts more than 50 mV
+       from the input it sampled.
+     - ``make test``: ``ripple-dead`` and ``droop-unsampled`` must fail the
+       post scripts, ``ripple-clean`` and ``droop-sampled`` pass them.
+   * - R16
+     - The stimulus tests compared the decks with files that make had just
+       regenerated, and three mutations of the package survived.
+     - tests that cannot fail
+     - Known-answer tests of the stimulus timing (strobe across one rising
+       edge, code read after ``valid``, first strobe 18 us after reset) and of
+       the rail clock.
+     - ``make test`` (``tests/timing.test``); faults
+       ``tcl_shift_without_abs``, ``tcl_codes_without_range`` and
+       ``tcl_windows_without_spacing``.
+   * - R17
+     - The bootstrap link node reached 1.96 V at the hold edge.
+     - reliability
+     - In the sampling switch a minimum PMOS clamp holds ``link`` at VDD from
+       the hold edge, and the release device is shorter. The same change in
+       the selector stopped the ss_cold code runs, so the selector keeps its
+       first netlist (design notes, sampling switches).
+     - Rows ``switch_gate_channel`` (1.91 V) and ``switch_oxide`` (2.21 V),
+       switch bench at ff_hot, both *pending*.
+   * - R18
+     - At 20 kS/s the eight groups of a window droop together.
+     - product misses at speed
+     - Node-side devices stacked. One group moves 0.70 LSB in 360 us at ff_hot.
+     - Row ``droop``. The paced window at ff_hot is *pending*.
+   * - R19
+     - Rows met with no margin.
+     - fragile
+     - The README gives the margin of each row.
+     - README, results.
+   * - R20
+     - The droop target of 0.25 LSB per group is below what lv devices give.
+     - target unreachable as drawn
+     - Stacked as planned. The leakage bench puts the floor from gate and
+       junction current at about 0.36 LSB and the stack at 0.95 LSB per group.
+     - Row ``hold_leakage`` (leakage bench, ff_hot) and the leakage table in
+       the design notes.
+   * - R21
+     - Unstacked off devices on the rails leak over 100 nA at ff_hot.
+     - rails off target
+     - The level shifters' cross pairs are stacked, and the drivers no longer
+       take current from the rails. The pumps that should carry the rest are
+       not built.
+     - Rows ``startup_vneg`` and ``startup_vpos``. The excursion row of the
+       pumps is *pending* with them.
+   * - R22
+     - A regulated rail starts slowly or overshoots.
+     - oxide overstress or a slow start
+     - Not built with the pumps.
+     - *pending* with the pumps.
+   * - R23
+     - The CPU count did not close.
+     - CI time
+     - Drivers on level lines; droop and weight benches without comparator and
+       logic.
+     - ``doc/cpu_budget.rst``.
+   * - R24
+     - The gain line of 0.2 LSB had no support.
+     - budget unsupported
+     - The signal path meets the line (0.15 LSB at full scale). The short
+       full-scale codes come from the comparator, open with R14.
+     - Row ``gain_error``.
 
 Changes to the plan
 -------------------

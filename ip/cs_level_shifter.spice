@@ -1,5 +1,5 @@
 * cs_level_shifter
-.subckt cs_level_shifter in lo lo_b hi hi_b vpos vneg vdd vss
+.subckt cs_level_shifter in lo lo_b hi hi_b in_a in_b vpos vneg vdd vss
 
 * buffer the input
 * Both request nodes come from VDD inverters, and they also source and sink the
@@ -15,8 +15,11 @@ XM4 in_a in_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sinks the up shifter pu
 * down to a threshold, which weakens the opposite cross NMOS before it has to flip.
 XM5 lo vss in_a vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ beats a cross NMOS at ss_cold
 XM6 lo_b vss in_b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ beats a cross NMOS at ss_cold
-XM7 lo lo_b vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, weak and low leakage
-XM8 lo_b lo vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, weak and low leakage
+* The cross pair is stacked, because the off side holds VDD - vneg.
+XM7 lo lo_b lo_m vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage into vneg
+XM13 lo_m lo_b vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage into vneg
+XM8 lo_b lo lo_b_m vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage into vneg
+XM14 lo_b_m lo vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage into vneg
 XW1 vneg vdd vss isolbox w=3u l=3u
 
 * shift up to vss..vpos
@@ -24,15 +27,22 @@ XW1 vneg vdd vss isolbox w=3u l=3u
 * so an idle one sits at Vgs = 0.
 XM9 hi_b vdd in_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ beats a cross PMOS at ss_cold
 XM10 hi vdd in_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ beats a cross PMOS at ss_cold
-XM11 hi hi_b vpos vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 $ body vpos, minimum, weak and low leakage
-XM12 hi_b hi vpos vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 $ body vpos, minimum, weak and low leakage
+* The cross pair is stacked, because the off side holds vpos.
+XM11 hi hi_b hi_m vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 $ body vpos, stacked against leakage from vpos
+XM15 hi_m hi_b vpos vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 $ body vpos, stacked against leakage from vpos
+XM12 hi_b hi hi_b_m vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 $ body vpos, stacked against leakage from vpos
+XM16 hi_b_m hi vpos vpos sg13_lv_pmos w=0.15u l=0.13u ng=1 $ body vpos, stacked against leakage from vpos
 
 * add wire estimates
 XCW1 in vss cparasitic c=2f $ input line from the logic
-XCW2 in_b vss cparasitic c=1f $ wire estimate
-XCW3 in_a vss cparasitic c=1f $ wire estimate
+XCW2 in_b vss cparasitic c=3f $ also the line to three group switches
+XCW3 in_a vss cparasitic c=3f $ also the line to three group switches
 XCW4 lo vss cparasitic c=5f $ line to eight gates
 XCW5 lo_b vss cparasitic c=0.5f $ wire estimate
 XCW6 hi vss cparasitic c=5f $ line to eight gates
 XCW7 hi_b vss cparasitic c=5f $ line to eight gates
+XCW8 lo_m vss cparasitic c=0.2f $ wire estimate
+XCW9 lo_b_m vss cparasitic c=0.2f $ wire estimate
+XCW10 hi_m vss cparasitic c=0.2f $ wire estimate
+XCW11 hi_b_m vss cparasitic c=0.2f $ wire estimate
 .ends cs_level_shifter

@@ -49,16 +49,12 @@ Xbridgen_reset bridgen reset_gate vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ mi
 Xshort_a topp short_gate short_m vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage
 Xshort_b short_m short_gate topn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage
 
-* divide VDD down to VCM with a ladder of diode-connected PMOS
-* The ladder draws 4 nA at ff_hot and 0.1 nA at tt. The top plates return to VCM with
-* almost no common-mode charge, so the 2 pF capacitor holds VCM between resets. The
-* wide bottom device takes the smallest share, which puts VCM near 0.3 V at 1.2 V.
-XM1 vdd vcm_m1 vcm_m1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ long, a few nA at ff_hot
-XM2 vcm_m1 vcm_m2 vcm_m2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ long, a few nA at ff_hot
-XM3 vcm_m2 vcm vcm vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ long, a few nA at ff_hot
-XM4 vcm vss vss vdd sg13_lv_pmos w=0.45u l=10u ng=1 $ wide, sets VCM to about 0.28 of VDD
+* divide VDD down to VCM
+* The divider draws about 120 nA from VDD, so VREF carries the DAC charge alone. Its
+* 2.1 Mohm source needs no more, because the top plates return to VCM with almost no
+* common-mode charge.
+XR1 vdd vcm vss rhigh w=0.5u l=2368u $ about 7 Mohm
+XR2 vcm vss vss rhigh w=0.5u l=1015u $ about 3 Mohm, VCM = 0.3 VDD
 XC1 vcm vss cap_cmim w=36u l=36u $ about 2 pF, holds VCM through a reset
-XCW1 vcm_m1 vss cparasitic c=0.5f $ wire estimate
-XCW2 vcm_m2 vss cparasitic c=0.5f $ wire estimate
 
 .ends cs_top_reset

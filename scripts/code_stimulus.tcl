@@ -6,7 +6,11 @@ package require cssar
 # bench timing in clock cycles of 500 ns
 set period 500e-9
 set reset_release 1.75e-6
-set first_strobe 40
+
+# The first strobe waits this long after reset release, so the hold rails
+# are ready and busy has fallen.
+set startup_allowance 18e-6
+set first_strobe [expr {int(round(($reset_release + $startup_allowance) / $period + 0.5))}]
 set bench_spacing 8
 set conversion_gap 16
 set code_delay 15.25

@@ -9,6 +9,10 @@ if {$argc != 1 || [lindex $argv 0] ni {droop weight} || ![info exists env(SIGNOF
 }
 set log [file join $env(SIGNOFF_DIR) run.log]
 
+# The held group samples +1.0 V, and each node must start near it.
+set held_input 1.0
+set start_limit 0.05
+
 switch [lindex $argv 0] {
     droop {
         set names {}
@@ -20,6 +24,25 @@ switch [lindex $argv 0] {
             }
         }
         set values [cssar::read_values $log $names]
+
+        # check the sample first, because a group that never sampled holds
+        # its acquisition levels and drifts little
+        set unsampled 0
+        foreach tag {positive} {
+            foreach node {m5 m4 m3} {
+                set start [expr {[dict get $values ${node}p_${tag}_start] - [dict get $values ${node}n_${tag}_start]}]
+                puts [format "%s %s starts at %.4f V for %.1f V" $tag $node $start $held_input]
+                if {abs($start - $held_input) > $start_limit} {
+                    puts stderr [format "core_post: %s %s starts at %.4f V, not within %.2f V of %.1f V" \
+                        $tag $node $start $start_limit $held_input]
+                    set unsampled 1
+                }
+            }
+        }
+        if {$unsampled} {
+            exit 1
+        }
+
         set largest 0.0
         foreach tag {positive} {
             set voltages {}

@@ -69,7 +69,7 @@ test windows-bench {the bench windows and their ideal codes} -body {
     lmap window [cssar::read_windows [file join $cases code_windows.txt]] {
         cssar::ideal_code [cssar::signed_sum [dict get $window inputs] [dict get $window coefficients]] 1.0
     }
-} -result {243 960 512 572 422 781 64 568 527 341}
+} -result {243 960 512 572 422 896 781 64 568 527 341 109}
 
 test windows-garbled {a window with a bad coefficient fails} -body {
     cssar::read_windows [file join $cases windows_garbled.txt]
@@ -78,6 +78,10 @@ test windows-garbled {a window with a bad coefficient fails} -body {
 test windows-range {an input beyond full scale fails} -body {
     cssar::read_windows [file join $cases windows_beyond_full_scale.txt]
 } -returnCodes error -match glob -result {*within +-1.0 V*}
+
+test windows-spacing {strobes closer than 8 cycles fail} -body {
+    cssar::read_windows [file join $cases windows_short_spacing.txt]
+} -returnCodes error -match glob -result {*8 cycles or more*}
 
 test windows-missing {a missing file fails} -body {
     cssar::read_windows [file join $cases no_such_file.txt]
@@ -99,6 +103,14 @@ test record-garbled {a code that is no number fails} -body {
 test record-fraction {a code with a fraction fails} -body {
     cssar::read_codes [file join $cases record_fraction.log] 5
 } -returnCodes error -match glob -result {*not a 10-bit code*}
+
+test record-above-range {a code above 1023 fails} -body {
+    cssar::read_codes [file join $cases record_above_range.log] 5
+} -returnCodes error -match glob -result {*code_1 = '1024' is not a 10-bit code*}
+
+test record-below-range {a negative code fails} -body {
+    cssar::read_codes [file join $cases record_below_range.log] 5
+} -returnCodes error -match glob -result {*code_2 = '-1' is not a 10-bit code*}
 
 test record-count {a record of fewer windows than expected fails} -body {
     cssar::read_codes [file join $cases record_complete.log] 6
@@ -128,6 +140,10 @@ test shift-first {the larger shift in the first pair} -body {
 
 test shift-second {the larger shift in the second pair} -body {
     cssar::largest_shift {500 572 422 571 425} {{1 3} {2 4}}
+} -result 3
+
+test shift-negative {a shift down counts by its size} -body {
+    cssar::largest_shift {500 572 422 569 423} {{1 3} {2 4}}
 } -result 3
 
 test shift-missing {a pair beyond the record fails} -body {

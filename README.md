@@ -17,7 +17,7 @@ clock is 2 MHz.
 ```
 inp ─┐ cs_sign_selector  busp  8 x cs_sample_switch ──► cs_unit_array (P half) ── topp ─┐
 inn ─┘ (pos, neg)        busn  8 x cs_sample_switch ──► cs_unit_array (N half) ── topn ─┤
-                    14 x cs_level_shifter ─► 62 x cs_plate_driver (VREF / GND / off)    ├─► cs_comparator ─┐
+     8 x cs_level_shifter, 20 x cs_bit_buffer ─► 48 x cs_plate_driver (level / off)    ├─► cs_comparator ─┐
                                   cs_top_reset (VCM, P-N short, bridges)                │                  │
                                   cs_hold_rails (vpos, vneg) ── clk                     │                  │
 clk, rst_n, sample, coef ────────────────────────► cs_ctrl (SystemVerilog, d_cosim) ◄──┴──────────────────┘
@@ -29,11 +29,13 @@ code[9:0], valid, busy, slot[2:0], overrun ◄─────────┘
 | Sign selector, four bootstrapped switches | `ip/cs_sign_selector.spice` | 1 |
 | Bootstrapped group sampling switch | `ip/cs_sample_switch.spice` | 16 |
 | Unit capacitor array, 79 cap_cmim | `ip/cs_unit_array.spice` | 2 |
-| Level shifter to the hold rails | `ip/cs_level_shifter.spice` | 14 |
-| Bottom-plate driver | `ip/cs_plate_driver.spice` | 62 |
+| Level shifter of the group off controls | `ip/cs_level_shifter.spice` | 8 |
+| Bit buffer, drives a level line or a node that never holds | `ip/cs_bit_buffer.spice` | 20 |
+| Group switch from a held node to its level line | `ip/cs_plate_driver.spice` | 48 |
 | Top-plate reset and VCM | `ip/cs_top_reset.spice` | 1 |
 | StrongARM comparator | `ip/cs_comparator.spice` | 1 |
 | Hold rails vneg and vpos | `ip/cs_hold_rails.spice` | 1 |
+| Array side: arrays, sampling and group switches, shifters, buffers, top reset | `ip/cs_dac.spice` | 1 |
 | Analog core, all of the above | `ip/cs_core.spice` | 1 |
 | Channel with the logic through d_cosim | `ip/cs_channel.spice` | 1 |
 | Control logic | `rtl/cs_ctrl.sv`, `rtl/cs_ctrl_cosim.sv` | 1 |
@@ -41,29 +43,36 @@ code[9:0], valid, busy, slot[2:0], overrun ◄─────────┘
 ## Results
 
 Every figure below is from the schematic netlists: the unit array is not drawn yet. "Pre-run"
-means `signoff sim signoff/cssar.toml BENCH --corner CORNER` on the committed netlists, and "CI"
-means the `signoff run` of `.ci/run`. `signoff/pending` lists every row that is not met.
+means `signoff sim signoff/cssar.toml BENCH --corner CORNER` on the committed netlists (the
+ss_cold code, ripple and power runs used the same netlists through a scratch copy of the
+configuration), and "CI" means the `signoff run` of `.ci/run`. `signoff/pending` lists every row
+that is not met. The margin is the limit less the worst figure.
 
-| Row | Limit | Figure | Corner | Run | State |
-|---|---|---|---|---|---|
-| code_typical | 2 LSB | 2.0 LSB (part 1: 244, 958, 512, 572, 423; part 2: 780, 66, 568, 527, 342) | tt | pre-run code | met |
-| code_corners | 3 LSB | 3.0 LSB at ff_hot (957 and 67 at full scale); 2.0 LSB at ss_cold, the same codes as tt | tt, ss_cold, ff_hot | pre-run code | met |
-| droop | 1.5 LSB | not measured, the run stops at 9.0 us; 1.15 LSB with stand-in rails | ff_hot | pre-run droop, dev deck | pending |
-| group_weight | 0.3 % | 0.0009 % with nominal matching; of the mismatch samples, sample 11 gave 0.075 % and most others stop early in ngspice | tt | pre-run weight, CI | pending |
-| supply_ripple | 1 LSB | 0 LSB at tt; the ss_cold run stops at 27.5 us | tt, ss_cold | pre-run ripple | pending |
-| power | 1 uW | 0.20 uW from VDD (2.85 uW from VREF) | tt | pre-run power | met |
-| startup | 100 us | 5.08 to 5.25 us | tt, ss_cold, ff_hot | pre-run startup | met |
-| startup_vneg | 30 mV | 6.9 to 29.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
-| startup_vpos | 30 mV | 3.6 to 27.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
-| comparator offset | mean within 1 mV, sigma 1.95 mV | mean -0.08 mV, sigma 1.27 mV (0.65 LSB) | tt, 30 samples | comparator bench, 30 fixed seeds, run outside signoff | expected met |
-| model_agreement, logic and flow rows | | not built | | | pending |
+| Row | Limit | Figure | Margin | Corner | Run | State |
+|---|---|---|---|---|---|---|
+| code_typical | 2 LSB | 2.0 LSB (part 1, 958 for 960), 1.2 LSB (part 2) | 0 | tt | pre-run code | met |
+| code_corners | 3 LSB | 2.0 and 2.2 LSB at ff_hot, 1.0 LSB at ss_cold part 1 | 0.8 LSB | tt, ss_cold, ff_hot | pre-run code | met; ss_cold part 2 not pre-run |
+| droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop | met |
+| droop_stretch | 1.0 LSB | 0.70 LSB | 0.30 LSB | ff_hot | pre-run droop | met |
+| group_weight | 0.3 % | no figure, the runs stop early | | tt | pre-run weight | pending |
+| supply_ripple | 1 LSB | 0 LSB | 1 LSB | tt, ss_cold | pre-run ripple | met |
+| power | 1 uW | 0.33 uW from VDD | 0.67 uW | tt | pre-run power | met |
+| power_vref | 0.1 uW | 2.74 uW from VREF (the divider rails) | | tt | pre-run power | pending |
+| gain_error | 0.045 % | -0.034 % | 0.011 % | tt | pre-run gain | met |
+| hold_leakage | 1.5 LSB | 0.95 LSB | 0.55 LSB | ff_hot | pre-run leakage | met |
+| switch_gate_channel | 1.65 V | 1.91 V at the selector's link | | ff_hot | pre-run switch | pending |
+| switch_oxide | 1.65 V | 2.21 V gate to body | | ff_hot | pre-run switch | pending |
+| startup | 100 us | 5.08 to 5.25 us | 95 us | tt, ss_cold, ff_hot | pre-run startup | met |
+| startup_vneg | 30 mV | 5.9 to 29.2 mV | 0.8 mV | tt, ss_cold, ff_hot | pre-run startup | met |
+| startup_vpos | 30 mV | 3.4 to 27.4 mV | 2.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
+| comparator offset | mean within 1 mV, sigma 1.95 mV | mean -0.08 mV, sigma 1.27 mV | 0.68 mV of sigma | tt, 30 samples | comparator bench of the first build, block unchanged | met |
+| model_agreement, logic and flow rows | | not built | | | | pending |
 
-The CI run repeated the code figures above exactly at tt and ff_hot. No whole CI run has completed
-yet. From the measured run times it takes about 80 minutes on 8 cores (`doc/cpu_budget.rst`).
-
-The full-scale codes are 2 LSB short at tt and 3 LSB short at ff_hot, a gain about 0.45 % low
-whose cause is open (`doc/design_notes.rst`). The hold rails draw about 3 uW from VREF, which the
-power row leaves out.
+The full-scale codes still fall 1 to 2 LSB short. The gain bench puts the signal path within
+0.04 % of the DAC, and a stepped SAR run traced the short codes to comparator decisions near full
+scale (`doc/design_notes.rst`). The hold rails are still the capacitive dividers of VREF, so the
+rails draw about 2.7 uW from VREF, which `power_vref` holds open. From the measured run times a
+whole CI run takes about 55 minutes on 8 cores (`doc/cpu_budget.rst`).
 
 ## Running it
 
