@@ -88,6 +88,8 @@ CI table
      - 30 samples at tt
      - 1 min a sample
 
-That is about 410 CPU-minutes, about 55 minutes on 8 cores, and the longest
-single run takes about 38 minutes. It misses the aim of 30 minutes on 8 cores
-and would take about 3.5 hours on a machine with 2 cores, past the CI limit.
+That is about 410 CPU-minutes. The CI run of a clean clone took 70 minutes on
+8 cores (``signoff run`` 4,184 s of it), because the six code runs of about
+38 minutes went first and the two ripple runs started only after them. It
+misses the aim of 30 minutes on 8 cores and would take about 3.5 hours on a
+machine with 2 cores, past the CI limit.

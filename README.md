@@ -50,9 +50,9 @@ that is not met. The margin is the limit less the worst figure.
 
 | Row | Limit | Figure | Margin | Corner | Run | State |
 |---|---|---|---|---|---|---|
-| code_typical | 2 LSB | 2.0 LSB (part 1, 958 for 960), 1.2 LSB (part 2) | 0 | tt | pre-run code | met |
-| code_corners | 3 LSB | 2.0 and 2.2 LSB at ff_hot, 1.0 LSB at ss_cold part 1 | 0.8 LSB | tt, ss_cold, ff_hot | pre-run code | met; ss_cold part 2 not pre-run |
-| droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop | met |
+| code_typical | 2 LSB | 2.0 LSB (part 1, 958 for 960), 1.2 LSB (part 2) | 0 | tt | pre-run code, CI | met |
+| code_corners | 3 LSB | 2.0 and 2.2 LSB at ff_hot, 1.0 and 1.2 LSB at ss_cold | 0.8 LSB | tt, ss_cold, ff_hot | pre-run code, CI | met |
+| droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop, CI | met |
 | droop_stretch | 1.0 LSB | 0.70 LSB | 0.30 LSB | ff_hot | pre-run droop | met |
 | group_weight | 0.3 % | no figure, the runs stop early | | tt | pre-run weight | pending |
 | supply_ripple | 1 LSB | 0 LSB | 1 LSB | tt, ss_cold | pre-run ripple | met |
@@ -65,14 +65,15 @@ that is not met. The margin is the limit less the worst figure.
 | startup | 100 us | 5.08 to 5.25 us | 95 us | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vneg | 30 mV | 5.9 to 29.2 mV | 0.8 mV | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vpos | 30 mV | 3.4 to 27.4 mV | 2.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
-| comparator offset | mean within 1 mV, sigma 1.95 mV | mean -0.08 mV, sigma 1.27 mV | 0.68 mV of sigma | tt, 30 samples | comparator bench of the first build, block unchanged | met |
+| comparator offset | mean within 1 mV, sigma 1.95 mV | mean -0.08 mV, sigma 1.27 mV | 0.68 mV of sigma | tt, 30 samples | CI | met |
 | model_agreement, logic and flow rows | | not built | | | | pending |
 
 The full-scale codes still fall 1 to 2 LSB short. The gain bench puts the signal path within
 0.04 % of the DAC, and a stepped SAR run traced the short codes to comparator decisions near full
 scale (`doc/design_notes.rst`). The hold rails are still the capacitive dividers of VREF, so the
 rails draw about 2.7 uW from VREF, which `power_vref` holds open. From the measured run times a
-whole CI run takes about 55 minutes on 8 cores (`doc/cpu_budget.rst`).
+whole CI run took 70 minutes on 8 cores in a clean clone (`doc/cpu_budget.rst`).
+The CI run repeated every pre-run figure above.
 
 ## Running it
 
