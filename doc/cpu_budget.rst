@@ -5,10 +5,7 @@ The whole channel has about 850 MOSFETs, 180 MIM capacitors and the control
 logic in Icarus through d_cosim. A PSP MOSFET of the kit costs about 13 us of
 CPU per Newton iteration, so the device count and the number of time points
 set every run time. ngspice restarts its time step at every breakpoint of a
-source, so each clock edge costs about 19 time points even when nothing moves.
-An idle clock cycle takes about 39 points, a strobe cycle about 90 and a
-conversion cycle about 120 (profile of the discarded window at tt, drivers on
-level lines, ideal rails).
+source, so each clock edge costs tens of time points even when nothing moves.
 
 Measured run times
 ------------------
@@ -45,11 +42,9 @@ netlists, with eight runs sharing the eight cores.
      -
      - about 2 s
 
-The first build took 11.8 s per simulated microsecond at tt. Of the changes,
-the drivers on level lines saved the most: with the rails replaced by sources,
-the discarded window went from 12 s to 7 s per microsecond. The divider rails
-and the stacked sampling switches take part of that back in the whole channel.
-The plan's aim of 4 s per microsecond is not reached.
+The first build took 11.8 s per simulated microsecond at tt. The drivers on
+level lines removed about 270 MOSFETs, and the stacked sampling switches added
+some back. The plan's aim of 4 s per microsecond is not reached.
 
 CI table
 --------

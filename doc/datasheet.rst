@@ -173,7 +173,7 @@ unit array not yet drawn. Each names the bench and corner that made it.
      - startup bench, tt, ss_cold and ff_hot
    * - Comparator offset under mismatch
      - mean -0.08 mV, sigma 1.27 mV
-     - comparator bench, tt, 30 seeds, first build (block unchanged)
+     - comparator bench, tt, 30 seeds, CI
    * - Comparator decision time
      - 5.3 ns
      - comparator bench, tt

@@ -97,20 +97,22 @@ a NOR, a NAND and its output pair (10 MOSFETs). The channel has about 1,100
 MOSFETs, and a first run with stand-in rails took 2.7 iterations a point and
 4 s per microsecond.
 
-**The drivers set the simulation time, not the rails.** With the rails
-replaced by sources, 56 us of the code bench at tt (power-up, reset and the
-discarded window) still took 510 s of CPU, and the window alone about 12 s per
-simulated microsecond. The 62 plate drivers held 620 of the 1,120 MOSFETs, with
-a NOR and a NAND in front of every output pair, and six more level shifters
-served the group bits. The drivers now sit on shared level lines. Each of the
-20 bits has a buffer (``cs_bit_buffer``) that drives its line to VREF or
+**The drivers set the simulation time, not the rails.** A scratch copy of
+the code bench with the rails replaced by sources, not kept in the project,
+ran the window hardly faster than the whole channel. The 62 plate drivers
+held 620 of the 1,120 MOSFETs, with a NOR and a NAND in front of every output
+pair, and six more level shifters served the group bits. ngspice also restarts
+its time step after every breakpoint of a source, so even an idle clock cycle
+costs tens of time points. The drivers now sit on shared level lines. Each of
+the 20 bits has a buffer (``cs_bit_buffer``) that drives its line to VREF or
 ground, the nodes that never hold are driven by their buffers directly, and
 each group node joins its line through two stacked NMOS and two stacked PMOS
 (``cs_plate_driver``) that only the group's off controls gate. While the group
 holds, the node-side NMOS gate is at ground and the inner one at ``vneg``, the
-node-side PMOS gate at VDD and the inner one at ``vpos``. The same run then took
-297 s, and the window about 7 s per microsecond. The channel has about 850
-MOSFETs. No isolated well is left in the drivers.
+node-side PMOS gate at VDD and the inner one at ``vpos``. The channel has about
+850 MOSFETs, no driver has an isolated well, and a code part at tt takes
+9.5 s of CPU per simulated microsecond (code bench), against 11.8 s in the
+first build.
 
 **A shared level line puts a full volt across the inner NMOS.** A held node at
 0 V whose line sits at VREF leaks 1.22 pA through the inner NMOS (gate at
@@ -205,16 +207,15 @@ input ramp. The comparator bench sets ``reltol=1e-4``. The channel benches use
 the default, which their code figures do not depend on.
 
 **A smooth clock saved time points but broke the co-simulation.** A clock
-made of a tanh of a sine with 2 ns edges has no breakpoints, and an idle
-cycle then took 5 time points. The Icarus shim of d_cosim reported "time
-reversal" six times in the same run, because ngspice rejected time points
+made of a tanh of a sine with 2 ns edges has no breakpoints, and idle cycles
+then took far fewer time points in a scratch run. The Icarus shim of d_cosim
+reported "time reversal" in the same run, because ngspice rejected time points
 after the logic had seen a clock edge. The bench clock stays a pulse source.
 
 **Relaxing the truncation tolerance stopped the channel.** ngspice lowers
-trtol from 7 to 1 for any circuit with XSPICE devices. ``set xtrtol=7`` cut
-the time points of a reset phase, but the run stopped with "timestep too
-small" at the first strobe, 3.3 ns after the clock edge, in the sign
-selector. The default stays.
+trtol from 7 to 1 for any circuit with XSPICE devices. Overriding it back to 7
+in a scratch run stopped the channel with "timestep too small" at the first
+strobe. The default stays.
 
 **Long runs stop with "timestep too small".** Whole-channel and core runs
 ended with "timestep too small" within a nanosecond of a clock or rail-clock
@@ -234,27 +235,18 @@ Open findings
 -------------
 
 **The full-scale codes are 1 to 2 LSB short, and the comparator is the
-cause.** The first build gave 958 for 960 and 66 for 64 at tt, a gain that
-looked 0.45 % low. The gain bench compares one group's top-plate step with the
-C5 step on the same top plates and gives -0.034 % at tt (schematic), 0.15 LSB
-at full scale. C4 to C0 are binary against C5 within 0.008 %, and the LSB
-array is 0.47 % light from the bridge-node parasitic, at most 0.07 LSB. With
-the ideal code applied to the DAC (no comparator), full scale of eight groups
-gave 960.09 and 64.83 against 960.5 and 64.5. Stepping the channel's SAR path
-with the comparator on the top plates rejected 960 with a margin of 0.09 LSB
-and 959 with a margin of 1.09 LSB at +1 V, and kept 66 at -1 V, which it should
-have rejected by 1.15 LSB. The comparator therefore misjudges by more than one
-LSB toward mid-code after a run of the opposite decision. Doubling the DAC
-settling time and buffering the comparator's outputs changed no decision, and
-the top plates return within 0.1 LSB after the comparator's kickback. The tail
-node, which floats during reset, and the large input pair are the next
-suspects. These runs used the first build's drivers and rails in scratch
-copies. With the present netlists the code bench gives 958 at tt and at
-ff_hot and 959 at ss_cold.
-
-**Droop, first measurement.** Group 0 held 360 us at +FS with the bus at -FS,
-ff_hot, schematic array, with stand-in rails at -0.25 V and VREF + 0.35 V, moved
-by 1.15 LSB in the first build.
+likely cause.** The first build gave 958 for 960 and 66 for 64 at tt, a gain
+that looked 0.45 % low. The gain bench compares one group's top-plate step
+with the C5 step on the same top plates and gives -0.034 % at tt (schematic),
+0.15 LSB at full scale, so the signal path is not the cause. Scratch runs on
+the first build's blocks, not kept in the project, applied the ideal code to
+the DAC and came within half an LSB of full scale, and stepped the SAR path
+with the comparator on the top plates: the comparator then misjudged by more
+than one LSB toward mid-code after a run of the opposite decision, while a
+longer DAC settling time and buffered comparator outputs changed no decision.
+The tail node, which floats during reset, and the large input pair are the
+next suspects. A bench that holds the comparator to this is not built yet. The
+code bench gives 958 at tt and at ff_hot and 959 at ss_cold.
 
 **Droop on the stacked devices.** The same hold on the present netlists and
 the divider rails moves the group by 0.70 LSB (droop bench, ff_hot). Both nodes
