@@ -16,11 +16,19 @@ build/rtl/cs_ctrl.vvp: rtl/cs_ctrl.sv rtl/cs_ctrl_cosim.sv
 
 STIMULI := bench/code_stimulus.sp bench/ripple_stimulus.sp bench/power_stimulus.sp \
            bench/droop_control.sp bench/weight_control.sp
+RUN_STIMULI := bench/paced_stimulus.sp bench/strobes_stimulus.sp \
+               bench/common_mode_low_stimulus.sp bench/common_mode_high_stimulus.sp
 
-stimulus: $(STIMULI)
+stimulus: $(STIMULI) $(RUN_STIMULI)
 
 bench/%_stimulus.sp: tests/cases/%_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
 	tclsh scripts/code_stimulus.tcl $< $@
+
+bench/common_mode_low_stimulus.sp: tests/cases/common_mode_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
+	tclsh scripts/code_stimulus.tcl -common-mode 0.45 $< $@
+
+bench/common_mode_high_stimulus.sp: tests/cases/common_mode_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
+	tclsh scripts/code_stimulus.tcl -common-mode 0.55 $< $@
 
 bench/%_control.sp: scripts/control_stimulus.tcl
 	tclsh scripts/control_stimulus.tcl $* $@
@@ -35,10 +43,35 @@ code: rtl stimulus
 # runs outside CI, each logged under build/runs
 RUNS := runs/outside_ci.toml
 RUN_LOGS := build/runs
+JOBS ?= 2
+CROSSED := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
+# block benches at corners whose supply, temperature or passives are crossed
+crossings:
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) startup comparator switch leakage gain --corner $(CROSSED) --samples 0 -j $(JOBS) \
+	    --out build/pre/crossings > $(RUN_LOGS)/crossings.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/crossings.log; exit $$status
+
+# full-scale windows at both ends of the input common-mode range
+common_mode_ends: rtl bench/common_mode_low_stimulus.sp bench/common_mode_high_stimulus.sp
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) common_mode_low common_mode_high --corner ff_hot,ss_cold --samples 0 -j $(JOBS) \
+	    --out build/pre/common_mode_ends > $(RUN_LOGS)/common_mode_ends.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/common_mode_ends.log; exit $$status
+
+# last strobe of a window 50 us after the one before
+strobes_50us: rtl bench/strobes_stimulus.sp
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) strobes --corner ff_hot --samples 0 --out build/pre/strobes_50us \
+	    > $(RUN_LOGS)/strobes_50us.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/strobes_50us.log; exit $$status
+
+# one full-scale window paced at 20 kS/s, over an hour of CPU
 paced_window: rtl bench/paced_stimulus.sp
 	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) paced --corner ff_hot --samples 0 --out build/pre/paced_window > $(RUN_LOGS)/paced_window.log 2>&1; \
+	signoff sim $(RUNS) paced --corner ff_hot --samples 0 --out build/pre/paced_window \
+	    > $(RUN_LOGS)/paced_window.log 2>&1; \
 	    status=$$?; cat $(RUN_LOGS)/paced_window.log; exit $$status
 
 signoff: all

@@ -83,6 +83,16 @@ test windows-spacing {strobes closer than 8 cycles fail} -body {
     cssar::read_windows [file join $cases windows_short_spacing.txt]
 } -returnCodes error -match glob -result {*8 cycles or more*}
 
+test windows-final {a last strobe spacing of its own, and the spacing by default} -body {
+    lmap window [cssar::read_windows [file join $cases strobes_windows.txt]] {
+        list [dict get $window spacing] [dict get $window final]
+    }
+} -result {{8 8} {8 100} {8 100}}
+
+test windows-final-short {a last strobe closer than 8 cycles fails} -body {
+    cssar::read_windows [file join $cases windows_short_final.txt]
+} -returnCodes error -match glob -result {*last strobe must come 8 cycles or more*}
+
 test windows-missing {a missing file fails} -body {
     cssar::read_windows [file join $cases no_such_file.txt]
 } -returnCodes error -match glob -result {*no such file*}

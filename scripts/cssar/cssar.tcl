@@ -13,8 +13,9 @@ namespace eval cssar {
     variable groups 8
 }
 
-# Read windows from a file of lines "part name {x0 .. x7} {A0 .. A7} ?spacing?",
-# where spacing is the number of clock cycles between strobes (8 by default).
+# Read windows from a file of lines "part name {x0 .. x7} {A0 .. A7} ?spacing? ?final?",
+# where spacing is the number of clock cycles between strobes (8 by default) and
+# final the number before the last strobe (spacing by default).
 proc cssar::read_windows {path} {
     variable groups
     set file [open $path r]
@@ -29,10 +30,10 @@ proc cssar::read_windows {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[catch {llength $line} count] || $count < 4 || $count > 5} {
-            error "$path:$number: expected part, name, inputs, coefficients and perhaps a spacing"
+        if {[catch {llength $line} count] || $count < 4 || $count > 6} {
+            error "$path:$number: expected part, name, inputs, coefficients and perhaps spacings"
         }
-        lassign $line part name inputs coefficients spacing
+        lassign $line part name inputs coefficients spacing final
         if {$spacing eq ""} {
             set spacing 8
         }
@@ -41,6 +42,12 @@ proc cssar::read_windows {path} {
         }
         if {![string is integer -strict $part] || $part < 1} {
             error "$path:$number: part must be a positive integer"
+        }
+        if {$final eq ""} {
+            set final $spacing
+        }
+        if {![string is integer -strict $final] || $final < 8} {
+            error "$path:$number: the last strobe must come 8 cycles or more after the one before"
         }
         if {[llength $inputs] != $groups || [llength $coefficients] != $groups} {
             error "$path:$number: a window has exactly $groups inputs and $groups coefficients"
@@ -56,7 +63,7 @@ proc cssar::read_windows {path} {
             }
         }
         lappend windows [dict create part $part name $name inputs $inputs coefficients $coefficients \
-            spacing $spacing]
+            spacing $spacing final $final]
     }
     if {[llength $windows] == 0} {
         error "$path: no windows"
