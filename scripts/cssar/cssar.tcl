@@ -45,8 +45,7 @@ proc cssar::read_windows {path} {
         }
         if {$final eq ""} {
             set final $spacing
-        }
-        if {![string is integer -strict $final] || $final < 8} {
+        } elseif {![string is integer -strict $final] || $final < 8} {
             error "$path:$number: the last strobe must come 8 cycles or more after the one before"
         }
         if {[llength $inputs] != $groups || [llength $coefficients] != $groups} {
