@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 PART ?= 1
 
-.PHONY: all rtl stimulus test code signoff clean crossings common_mode_ends strobes_50us paced_window
+.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_middle strobes_50us paced_window
 
 all: rtl stimulus
 
@@ -17,7 +17,8 @@ build/rtl/cs_ctrl.vvp: rtl/cs_ctrl.sv rtl/cs_ctrl_cosim.sv
 STIMULI := bench/code_stimulus.sp bench/ripple_stimulus.sp bench/power_stimulus.sp \
            bench/droop_control.sp bench/weight_control.sp
 RUN_STIMULI := bench/paced_stimulus.sp bench/strobes_stimulus.sp \
-               bench/common_mode_low_stimulus.sp bench/common_mode_high_stimulus.sp
+               bench/common_mode_low_stimulus.sp bench/common_mode_mid_stimulus.sp \
+               bench/common_mode_high_stimulus.sp
 
 stimulus: $(STIMULI) $(RUN_STIMULI)
 
@@ -26,6 +27,9 @@ bench/%_stimulus.sp: tests/cases/%_windows.txt scripts/code_stimulus.tcl scripts
 
 bench/common_mode_low_stimulus.sp: tests/cases/common_mode_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
 	tclsh scripts/code_stimulus.tcl -common-mode 0.45 $< $@
+
+bench/common_mode_mid_stimulus.sp: tests/cases/common_mode_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
+	tclsh scripts/code_stimulus.tcl -common-mode 0.5 $< $@
 
 bench/common_mode_high_stimulus.sp: tests/cases/common_mode_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
 	tclsh scripts/code_stimulus.tcl -common-mode 0.55 $< $@
@@ -53,12 +57,26 @@ crossings:
 	    --out build/pre/crossings > $(RUN_LOGS)/crossings.log 2>&1; \
 	    status=$$?; cat $(RUN_LOGS)/crossings.log; exit $$status
 
+# code part 1 and droop at ff, 1.08 V, 85 C, where the PMOS off-gate sits closest to VREF
+crossing_channel: rtl stimulus
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) code droop --corner ff_hot_low --samples 0 -j $(JOBS) \
+	    --out build/pre/crossing_channel > $(RUN_LOGS)/crossing_channel.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/crossing_channel.log; exit $$status
+
 # full-scale windows at both ends of the input common-mode range
 common_mode_ends: rtl bench/common_mode_low_stimulus.sp bench/common_mode_high_stimulus.sp
 	mkdir -p $(RUN_LOGS)
 	signoff sim $(RUNS) common_mode_low common_mode_high --corner ff_hot,ss_cold --samples 0 -j $(JOBS) \
 	    --out build/pre/common_mode_ends > $(RUN_LOGS)/common_mode_ends.log 2>&1; \
 	    status=$$?; cat $(RUN_LOGS)/common_mode_ends.log; exit $$status
+
+# the same windows at 0.50 V, the reference for the ends and the paced window
+common_mode_middle: rtl bench/common_mode_mid_stimulus.sp
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) common_mode_mid --corner ff_hot,ss_cold --samples 0 -j $(JOBS) \
+	    --out build/pre/common_mode_middle > $(RUN_LOGS)/common_mode_middle.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/common_mode_middle.log; exit $$status
 
 # last strobe of a window 50 us after the one before
 strobes_50us: rtl bench/strobes_stimulus.sp

@@ -49,7 +49,7 @@ test stimulus-parts {parts that differ in length fail} -setup {
     removeFile stimulus.sp
 } -returnCodes error -match glob -result {*same number of windows*}
 
-foreach {bench level} {low 0.45 high 0.55} {
+foreach {bench level} {low 0.45 mid 0.5 high 0.55} {
     test stimulus-common-mode-$bench "the committed common-mode $bench stimulus is the generator's output" -setup {
         set output [makeFile {} stimulus.sp]
         set saved [pwd]
