@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 PART ?= 1
 
-.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_middle strobes_50us paced_window
+.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_high_tight common_mode_middle strobes_50us paced_window
 
 all: rtl stimulus
 
@@ -70,6 +70,13 @@ common_mode_ends: rtl bench/common_mode_low_stimulus.sp bench/common_mode_high_s
 	signoff sim $(RUNS) common_mode_low common_mode_high --corner ff_hot,ss_cold --samples 0 -j $(JOBS) \
 	    --out build/pre/common_mode_ends > $(RUN_LOGS)/common_mode_ends.log 2>&1; \
 	    status=$$?; cat $(RUN_LOGS)/common_mode_ends.log; exit $$status
+
+# the high end again at reltol=1e-4, for a run that stops at the default tolerance
+common_mode_high_tight: rtl bench/common_mode_high_stimulus.sp
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) common_mode_high_tight --corner ff_hot --samples 0 \
+	    --out build/pre/common_mode_high_tight > $(RUN_LOGS)/common_mode_high_tight.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/common_mode_high_tight.log; exit $$status
 
 # the same windows at 0.50 V, the reference for the ends and the paced window
 common_mode_middle: rtl bench/common_mode_mid_stimulus.sp
