@@ -92,7 +92,7 @@ strobes_50us: rtl bench/strobes_stimulus.sp
 	    > $(RUN_LOGS)/strobes_50us.log 2>&1; \
 	    status=$$?; cat $(RUN_LOGS)/strobes_50us.log; exit $$status
 
-# one full-scale window paced at 20 kS/s, over an hour of CPU
+# one full-scale window paced at 20 kS/s, about 35 min of CPU
 paced_window: rtl bench/paced_stimulus.sp
 	mkdir -p $(RUN_LOGS)
 	signoff sim $(RUNS) paced --corner ff_hot --samples 0 --out build/pre/paced_window \

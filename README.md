@@ -100,3 +100,4 @@ CI (`.ci/run`) builds everything, runs the tests, prints `signoff/pending` and t
 - `doc/design_review.rst`: the faults found in the plan and how the design covers them.
 - `doc/design_notes.rst`: every design failure met, with its cause and fix.
 - `doc/cpu_budget.rst`: measured simulation time of each bench.
+- `doc/runs_outside_ci.rst`: the long runs that CI leaves out, with their make targets and figures.
