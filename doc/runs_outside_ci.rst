@@ -20,7 +20,8 @@ Running them
 Each target is one command. It writes the output of ``signoff sim`` to
 ``build/runs/TARGET.log``, and each run's deck, netlists and ngspice log to
 ``build/pre/TARGET/spec/BENCH/CORNER/``. ``JOBS`` sets how many single-thread
-ngspice runs a target starts at once (2 unless you set it).
+ngspice runs a target starts at once (2 unless you set it). A target fails
+when one of its rows fails or gets no figure, and its log says which.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +37,11 @@ ngspice runs a target starts at once (2 unless you set it).
    * - ``make crossing_channel``
      - code (part 1), droop
      - ff_hot_low
-     - CROSSING_CHANNEL_CPU
+     - 39 min (code 1,774 s, droop 553 s)
    * - ``make common_mode_ends``
      - common_mode_low, common_mode_high
      - ff_hot, ss_cold
-     - 15 to 17 min a run
+     - 15 to 17 min a run that ends
    * - ``make common_mode_high_tight``
      - common_mode_high at reltol=1e-4
      - ff_hot
@@ -211,11 +212,12 @@ Four results need work in the blocks:
   ss_cold_bcs: the group samples 0.11 V of the +0.5 V step and the full
   -0.5 V step, so its gain is 39 % low.
 - **The oxide rows fail at every crossed corner**, as they do at ff_hot
-  (1.91 V and 2.21 V in the README's results, both pending). The largest gate-to-body voltage is on
-  ``xsel.xm37`` (``xsel.xm7`` at ff_cold and ff_hot_low), and the largest
-  gate-to-channel voltage on ``xsel.xm18``, the selector's link device, at
-  every corner. It reaches 2.06 V at ff_hot_wcs, more than at ff_hot. The
-  bench prints no drain-to-source voltage.
+  (1.91 V and 2.21 V in the README's results, both pending). The largest
+  gate-to-body voltage is on the selector's input device ``xsel.xm37``
+  (``xsel.xm7`` at ff_cold and ff_hot_low). The largest gate-to-channel
+  voltage is on ``xsel.xm18``, whose gate is the selector's link node, at
+  every corner, and it reaches 2.06 V at ff_hot_wcs. The bench prints no
+  drain-to-source voltage.
 - **The gain error leaves the 0.045 % band at ff_hot_low** (-0.053 %). The
   row is held at tt alone.
 - **The gain bench stops at ss_hot**, at 23.3 us with "timestep too small" at
@@ -273,10 +275,13 @@ positive full scale, at ff_hot_low.
      - holds
      - 553 s
    * - code, part 1
-     - CODE_LOW_FIGURE
+     - 2.0 LSB, full_scale_positive at 958 for 960
      - code_corners (3 LSB)
-     - CODE_LOW_VERDICT
-     - CODE_LOW_CPU
+     - holds
+     - 1,774 s
+
+Both hold at ff, 1.08 V, 85 C. The five judged windows of part 1 give the
+same worst window and error as at tt in the README's results.
 
 Input common-mode ends
 ----------------------
@@ -409,9 +414,10 @@ window with every input at +0.9 V, every coefficient +1 and strobes 100 cycles
      - fails code_corners (3 LSB)
 
 The run took 2,040 s of analysis time, 4.9 s per simulated microsecond
-against the code bench's 9.5 s, since the channel is idle between strobes. The same window at bench pacing
-gives 913 at ff_hot (common-mode middle run), so pacing moves the code by
-2 LSB, and the other 2.2 LSB are already there at bench pacing.
+against the code bench's 9.5 s, since the channel is idle between strobes.
+The same window at bench pacing gives 913 at ff_hot (common-mode middle run),
+so pacing moves the code by 2 LSB, and the other 2.2 LSB are already there at
+bench pacing.
 
 Record
 ------
