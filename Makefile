@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 PART ?= 1
 
-.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_high_tight common_mode_middle strobes_50us paced_window
+.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_high_tight common_mode_middle strobes_50us paced_window shifter_flip
 
 all: rtl stimulus
 
@@ -98,6 +98,13 @@ paced_window: rtl bench/paced_stimulus.sp
 	signoff sim $(RUNS) paced --corner ff_hot --samples 0 --out build/pre/paced_window \
 	    > $(RUN_LOGS)/paced_window.log 2>&1; \
 	    status=$$?; cat $(RUN_LOGS)/paced_window.log; exit $$status
+
+# one group shifter and the top reset toggling, for the "timestep too small" stops
+shifter_flip:
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) shifter_flip --corner tt --samples 0 --out build/pre/shifter_flip \
+	    > $(RUN_LOGS)/shifter_flip.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/shifter_flip.log; exit $$status
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done

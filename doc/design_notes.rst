@@ -143,6 +143,25 @@ comparator with inputs of 0.2 to 5 mV. A weak tail with trtol=1 cured it. The
 sense plates must return only after both comparators have decided, or the
 decision follows the plate.
 
+**The second cut of the pump rails stops ngspice at ff_hot.** A second cut
+(136 MOSFETs, commit "Draft a second cut of the regulated hold rails") senses
+each rail on a floating node tied by plates to VREF and to the rail, decides
+with a PMOS-input StrongARM whose latch resolves within a few ns of the clock
+edge, and fires one pump packet in the same high phase (a 2.5 pF flying
+capacitor for ``vneg``, a 2.1 pF doubler from VDD for ``vpos``). In its start-up
+bench it settled in 6.5 us at tt and 11.0 us at ss_cold, with ``vneg`` 8.6 and
+3.8 mV and ``vpos`` 2.9 and 9.2 mV from their set points, 22 and 13 mV of
+``vneg`` excursion in a conversion burst and 31 and 21 nW from VDD in windows
+without a pump packet. Every ff_hot run stopped with "timestep too small"
+about 1 ns after a clock edge, and its ready flag rose at the first edge after
+power-up at tt, because the sense nodes are not reset before the first
+decision. The first cut failed at ss_cold because the level shifter of its
+``vneg`` pump switches never flipped there: a 0.6 um PMOS pull-up with 1.08 V of
+gate drive lost to an unstacked minimum cross NMOS, so the transfer switch
+stayed on while the clamp half conducted, and each packet returned into
+``vneg``. The second cut stacks its cross pairs and sources the pull-ups from the
+request nodes, as ``cs_level_shifter`` does.
+
 **The first rails were too slow to start and too heavy.** Regulated pumps
 with two clock dividers, resistor dividers and comparators (253 MOSFETs) took
 about 70 us to reach 90 % of their final values, and ``vneg`` sat at +20 to
@@ -220,16 +239,32 @@ strobe. The default stays.
 **Long runs stop with "timestep too small".** Whole-channel and core runs
 ended with "timestep too small" within a nanosecond of a clock or rail-clock
 edge, and ngspice named the first diode of the netlist (an ``isolbox`` or
-antenna diode) or the node ``vref``. The name is only the first device that
+antenna diode) or the node ``vneg``. The name is only the first device that
 failed its convergence test. Merging wells, a wire estimate on every net and
 ``rshunt=1e15`` (1 fA at 1 V) moved the stop but did not end it. The droop bench
 now sets reltol=1e-4 and trtol=1, which carried it to its end at ff_hot. The
 code bench at ss_cold stopped 170 ns after the selector opened with the
 selector's clamps and shorter release devices, and runs to its end with the
-first selector. The weight bench, which has no selector, stops at 28.3 us at the
-default tolerances and at 12.3 us with reltol=1e-4 and trtol=1, and a copy with
-every ``isolbox`` left out stopped at the same 28.3 us, naming a switch's
-antenna diode. The cause is open, and the group weights are not measured.
+first selector.
+
+**The weight runs stop inside a level-shifter flip.** Every weight sample
+stops 0.6 ns into an edge of the top reset or the short, while the shifters of
+``cs_top_reset`` flip. The shifter-flip bench (``bench/shifter_flip.sp``, a run
+outside CI) toggles one group shifter and the top reset from ideal rails with
+nothing else placed, and stops the same way at tt, 1.1 ns into a falling edge
+of the group shifter's input at 49.4 us. Scratch copies of it without the
+shifter's ``isolbox`` stopped too, and ngspice then named the node ``vneg``, so
+the well diode it usually names is not the cause. In those copies the floating
+middle nodes of the stacked shifter devices sat beyond the rails at the last
+accepted point, kicked there by gate coupling. KLU or the default solver,
+reltol=1e-4, trtol=1, trap or gear, maxord=1, more Newton iterations, a larger
+gmin or abstol, ``cshunt`` or a finer supply ramp each moved the stop to
+another edge, and none removed it. ``cs_top_reset`` had no wire estimates at
+all, and now carries one on every net. In the weight bench (tt, two mismatch
+samples, KLU, reltol=1e-4, trtol=1) that let one sample run to its end, in
+464 s of CPU, with a largest group deviation of 0.033 %, while the other still
+stopped at 12.25 us. The cause is open, and the group weights are not
+measured.
 
 Open findings
 -------------

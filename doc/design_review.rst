@@ -64,16 +64,19 @@ yet and is listed in ``signoff/pending``.
        and leaks 50 to 85 pA into a held node at ff, 1.08 V, 85 C.
      - blocks the crossing
      - ``vpos`` (VREF + 0.35 V) from ``cs_hold_rails`` is the PMOS off level.
-     - Droop bench at ff_hot; the crossing run at ff, 1.08 V, 85 C is listed
-       in ``doc/design_notes.rst``.
+     - Droop bench at ff_hot; ``make crossing_channel`` runs the droop bench
+       (0.76 LSB) and code part 1 (2.0 LSB) at ff, 1.08 V, 85 C, recorded in
+       ``doc/runs_outside_ci.rst``.
    * - R6
      - With VCM = 0.40 V the reset switches were megohms at ss_cold, and at
        ff_hot the low top plate sat below ground while off switches leaked.
      - blocks ``code_corners``
      - VCM = 0.30 V, off gates at ``vneg``, and an input common-mode range of
        0.45 to 0.55 V.
-     - Code bench at ss_cold and ff_hot with the full-scale windows. The
-       full-scale windows at both common-mode ends are *pending*.
+     - Code bench at ss_cold and ff_hot with the full-scale windows; ``make
+       common_mode_ends`` runs them at 0.45 V and 0.55 V (at most 2.2 LSB,
+       the 0.55 V run at ff_hot only with reltol=1e-4), recorded in
+       ``doc/runs_outside_ci.rst``.
    * - R7
      - The bridge node had no DC path and no reset, so the operating point was
        singular there.
@@ -87,8 +90,8 @@ yet and is listed in ``signoff/pending``.
      - breaks the product at 85 C
      - The selector closes half a cycle before a group tracks and opens half a
        cycle after its hold edge, so every strobe rebuilds its bootstrap.
-     - Code bench window ``same_sign_changing``. Two strobes 50 us apart at
-       ff_hot are *pending*.
+     - Code bench window ``same_sign_changing``; ``make strobes_50us`` at
+       ff_hot (1.6 LSB at most), recorded in ``doc/runs_outside_ci.rst``.
    * - R9
      - A strobe one cycle after another, or a ninth strobe, gave a wrong code
        without a flag.
@@ -112,7 +115,10 @@ yet and is listed in ``signoff/pending``.
        and bootstrap turn-off paths are cascoded. ``vneg`` comes from a
        divider of VREF and is held within 30 mV of -0.30 V.
      - Rows ``startup_vneg``, ``startup_vpos`` and ``switch_gate_channel``
-       (switch bench at ff_hot). The crossing runs are *pending*.
+       (switch bench at ff_hot); ``make crossings`` prints the oxide figures
+       at five crossed corners, and both oxide rows fail at every one of
+       them (``doc/runs_outside_ci.rst``). The switch bench prints no
+       drain-to-source voltage.
    * - D1
      - The N half's bridge node fell to -0.64 V when its LSB bits were set from
        VREF, which turned its own reset switch on (1.6 LSB for codes ending in
@@ -130,9 +136,9 @@ yet and is listed in ``signoff/pending``.
        full-scale, same-sign window.
      - breaks ``code_corners`` in the product
      - Droop design target of 0.2 LSB per group in 360 us.
-     - A full-scale, same-sign window paced at 20 kS/s at ff_hot is *pending*.
-       It simulates about 460 us of the whole channel, which does not fit in
-       CI at the present simulation speed. The first droop measurement is in
+     - ``make paced_window`` at ff_hot: 911 for 915.2, 4.2 LSB against 3 LSB,
+       *pending* (``doc/runs_outside_ci.rst``). It simulates about 414 us of
+       the whole channel, which does not fit in CI. The first droop measurement is in
        ``doc/design_notes.rst``.
    * - D3
      - The start-up row passed with a dead rail or with ``vneg`` at -0.45 V,
@@ -180,8 +186,10 @@ were run on short cases. The table keeps each finding and where it stands.
      - The drivers were rebuilt on shared level lines (about 850 MOSFETs
        instead of 1,120), the droop and weight benches place only the array
        side, and the droop bench tightens reltol to 1e-4 with trtol=1, which
-       carries it to its end. The weight runs still stop (design notes,
-       simulation set-up).
+       carries it to its end. The weight runs still stop, inside a flip of
+       the top reset's level shifters; the stop is not tied to the well
+       diode that ngspice names, and ``cs_top_reset`` now carries wire
+       estimates on every net (design notes, simulation set-up).
      - Row ``droop`` (droop bench, ff_hot); CI wall time in
        ``doc/cpu_budget.rst``. ``group_weight`` is *pending*.
    * - R14
@@ -225,7 +233,8 @@ were run on short cases. The table keeps each finding and where it stands.
      - At 20 kS/s the eight groups of a window droop together.
      - product misses at speed
      - Node-side devices stacked. One group moves 0.70 LSB in 360 us at ff_hot.
-     - Row ``droop``. The paced window at ff_hot is *pending*.
+     - Row ``droop``; ``make paced_window`` at ff_hot misses by 1.2 LSB and
+       is *pending*.
    * - R19
      - Rows met with no margin.
      - fragile

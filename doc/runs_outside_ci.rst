@@ -419,6 +419,26 @@ The same window at bench pacing gives 913 at ff_hot (common-mode middle run),
 so pacing moves the code by 2 LSB, and the other 2.2 LSB are already there at
 bench pacing.
 
+Level-shifter flip
+------------------
+
+``make shifter_flip`` runs ``bench/shifter_flip.sp`` at tt: one group level
+shifter and ``cs_top_reset`` toggled from ideal rails, with plain capacitors
+for the top plates and nothing else placed. It reproduces the "timestep too
+small" stops of the weight bench without the array, the switches and the
+logic. Its row ``shifter_flip_end`` asks for the full 200 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Verdict
+   * - shifter_flip at tt
+     - stopped at 49.4 us, 1.1 ns into a falling edge of the shifter input,
+       naming the shifter's well diode
+     - fails, no figure
+
 Record
 ------
 
@@ -433,28 +453,32 @@ and the netlists of ``546a245``.
      - Commit
    * - crossings
      - ``crossings``
-     - ``2b60ddd``
+     - ``8fac72d``
    * - switch and gain at ss_cold
      - ``reference_ss_cold``
-     - ``2b60ddd``
+     - ``8fac72d``
    * - switch at the split corners
      - ``split_ss_cold``
-     - ``2b60ddd``
+     - ``8fac72d``
    * - channel at ff_hot_low
      - ``crossing_channel``
-     - ``084f9d1``
+     - ``07b45ad``
    * - common-mode ends
      - ``common_mode_ends``
-     - ``9e53c03``
+     - ``4f8337d``
    * - 0.55 V at reltol=1e-4
      - ``common_mode_high_tight``
-     - ``084f9d1``
+     - ``07b45ad``
    * - common-mode middle
      - ``common_mode_middle``
-     - ``e50ba81``
+     - ``d1c39ce``
    * - strobes 50 us apart
      - ``strobes_50us``
-     - ``e50ba81``
+     - ``d1c39ce``
    * - paced window
      - ``paced_window``
-     - ``587222f``
+     - ``e1ba785``
+   * - shifter flip
+     - ``shifter_flip``
+     - the commit that adds ``bench/shifter_flip.sp``; its ``cs_top_reset``
+       carries wire estimates

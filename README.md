@@ -54,7 +54,7 @@ that is not met. The margin is the limit less the worst figure.
 | code_corners | 3 LSB | 2.0 and 2.2 LSB at ff_hot, 1.0 and 1.2 LSB at ss_cold | 0.8 LSB | tt, ss_cold, ff_hot | pre-run code, CI | met |
 | droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop, CI | met |
 | droop_stretch | 1.0 LSB | 0.70 LSB | 0.30 LSB | ff_hot | pre-run droop | met |
-| group_weight | 0.3 % | no figure, the runs stop early | | tt | pre-run weight | pending |
+| group_weight | 0.3 % | no figure: one of two samples ran to its end (0.033 %), the other stopped | | tt, 2 samples | pre-run weight | pending |
 | supply_ripple | 1 LSB | 0 LSB | 1 LSB | tt, ss_cold | pre-run ripple | met |
 | power | 1 uW | 0.33 uW from VDD | 0.67 uW | tt | pre-run power | met |
 | power_vref | 0.1 uW | 2.74 uW from VREF (the divider rails) | | tt | pre-run power | pending |
@@ -74,6 +74,12 @@ scale (`doc/design_notes.rst`). The hold rails are still the capacitive dividers
 rails draw about 2.7 uW from VREF, which `power_vref` holds open. From the measured run times a
 whole CI run took 70 minutes on 8 cores in a clean clone (`doc/cpu_budget.rst`).
 The CI run repeated every pre-run figure above.
+
+The runs outside CI (`doc/runs_outside_ci.rst`, schematic) hold the code row at both ends of the
+input common-mode range (2.2 LSB at most) and with two strobes 50 us apart at ff_hot (1.6 LSB).
+A full-scale window paced at 20 kS/s misses it at ff_hot (911 for 915.2, 4.2 LSB), and at the
+crossed corners the sampling switches stop tracking at ss_cold with best-case resistors or
+capacitors. Both are on `signoff/pending`.
 
 ## Running it
 
