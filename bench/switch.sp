@@ -114,18 +114,18 @@ set devices = ( $devices xswp.xm1 trk xswp.trk_bar vss vss )
 set devices = ( $devices xswp.xm2 trk xswp.trk_bar vdd vdd )
 set devices = ( $devices xswp.xm3 xswp.gate xswp.top vdd xswp.top )
 set devices = ( $devices xswp.xm4 xswp.ground_gate xswp.bottom vss vss )
-set devices = ( $devices xswp.xm5 xswp.gate busp xswp.bottom xswp.bottom )
+set devices = ( $devices xswp.xm5 xswp.gate busp xswp.bottom vss )
 set devices = ( $devices xswp.xm6 xswp.link xswp.gate xswp.top xswp.top )
 set devices = ( $devices xswp.xm7 xswp.gate xswp.link xswp.top xswp.top )
-set devices = ( $devices xswp.xm8 xswp.gate xswp.link xswp.bottom xswp.bottom )
+set devices = ( $devices xswp.xm8 xswp.gate xswp.link xswp.bottom vss )
 set devices = ( $devices xswp.xm15 trk xswp.link vdd vdd )
 set devices = ( $devices xswp.xm9 vdd xswp.gate xswp.cascode vneg )
 set devices = ( $devices xswp.xm10 xswp.release xswp.cascode vneg vneg )
 set devices = ( $devices xswp.xm11 xswp.cascode xswp.clamp vneg vneg )
-set devices = ( $devices xswp.xm12 xswp.gate xswp.middle busp xswp.bottom )
-set devices = ( $devices xswp.xm13 xswp.node_gate m5p xswp.middle xswp.bottom )
-set devices = ( $devices xswp.xm14 xswp.node_gate m4p xswp.middle xswp.bottom )
-set devices = ( $devices xswp.xm16 xswp.node_gate m3p xswp.middle xswp.bottom )
+set devices = ( $devices xswp.xm12 xswp.gate xswp.middle busp vss )
+set devices = ( $devices xswp.xm13 xswp.node_gate m5p xswp.middle vss )
+set devices = ( $devices xswp.xm14 xswp.node_gate m4p xswp.middle vss )
+set devices = ( $devices xswp.xm16 xswp.node_gate m3p xswp.middle vss )
 set devices = ( $devices xswp.xm17 xswp.link xswp.node_gate xswp.top xswp.top )
 set devices = ( $devices xswp.xm18 vdd xswp.node_gate xswp.node_cascode vss )
 set devices = ( $devices xswp.xm19 xswp.trk_bar xswp.node_cascode vss vss )
@@ -133,18 +133,18 @@ set devices = ( $devices xswn.xm1 trk xswn.trk_bar vss vss )
 set devices = ( $devices xswn.xm2 trk xswn.trk_bar vdd vdd )
 set devices = ( $devices xswn.xm3 xswn.gate xswn.top vdd xswn.top )
 set devices = ( $devices xswn.xm4 xswn.ground_gate xswn.bottom vss vss )
-set devices = ( $devices xswn.xm5 xswn.gate busn xswn.bottom xswn.bottom )
+set devices = ( $devices xswn.xm5 xswn.gate busn xswn.bottom vss )
 set devices = ( $devices xswn.xm6 xswn.link xswn.gate xswn.top xswn.top )
 set devices = ( $devices xswn.xm7 xswn.gate xswn.link xswn.top xswn.top )
-set devices = ( $devices xswn.xm8 xswn.gate xswn.link xswn.bottom xswn.bottom )
+set devices = ( $devices xswn.xm8 xswn.gate xswn.link xswn.bottom vss )
 set devices = ( $devices xswn.xm15 trk xswn.link vdd vdd )
 set devices = ( $devices xswn.xm9 vdd xswn.gate xswn.cascode vneg )
 set devices = ( $devices xswn.xm10 xswn.release xswn.cascode vneg vneg )
 set devices = ( $devices xswn.xm11 xswn.cascode xswn.clamp vneg vneg )
-set devices = ( $devices xswn.xm12 xswn.gate xswn.middle busn xswn.bottom )
-set devices = ( $devices xswn.xm13 xswn.node_gate m5n xswn.middle xswn.bottom )
-set devices = ( $devices xswn.xm14 xswn.node_gate m4n xswn.middle xswn.bottom )
-set devices = ( $devices xswn.xm16 xswn.node_gate m3n xswn.middle xswn.bottom )
+set devices = ( $devices xswn.xm12 xswn.gate xswn.middle busn vss )
+set devices = ( $devices xswn.xm13 xswn.node_gate m5n xswn.middle vss )
+set devices = ( $devices xswn.xm14 xswn.node_gate m4n xswn.middle vss )
+set devices = ( $devices xswn.xm16 xswn.node_gate m3n xswn.middle vss )
 set devices = ( $devices xswn.xm17 xswn.link xswn.node_gate xswn.top xswn.top )
 set devices = ( $devices xswn.xm18 vdd xswn.node_gate xswn.node_cascode vss )
 set devices = ( $devices xswn.xm19 xswn.trk_bar xswn.node_cascode vss vss )

@@ -53,14 +53,47 @@ fallen to ``vneg``, which put 1.99 V across XM6 and XM8 of the sampling switch
 at ff_hot (switch bench). A minimum PMOS clamp (XM15, gate ``trk``) now holds
 ``link`` at VDD from the hold edge, and the cascode release device is 0.2 um
 long instead of 0.4 um, because its channel charge pulled ``gate`` 30 mV below
-``vneg`` at the track edge. The same change in the sign selector (a minimum
-clamp on each link node and shorter release devices) brought every switch,
-selector and bootstrap device to 1.643 V from gate to channel at ff_hot. With
-that selector the code bench at ss_cold stopped with "timestep too small" at
-49.4 us and 55.0 us, 170 ns after the selector opened, in both parts, so the
-selector is back at its first netlist. Its link node puts 1.91 V from gate to
-channel on a device at ff_hot, and the boosted NMOS of both blocks see up to
-2.21 V from gate to body while they conduct. Both rows are listed as open.
+``vneg`` at the track edge. The selector's link node put 1.91 V from gate to
+channel on XM18 at ff_hot.
+
+**A link clamp to VDD stalled the selector at ss_cold.** The same clamp in the
+selector, gated by ``pos``, with shorter release devices, met the gate-channel
+row but stopped the code bench at ss_cold with "timestep too small" at 49.4 us
+and 55.0 us, 170 ns after the selector opened. A scratch copy of that selector,
+not kept, showed why. The clamp turns on as ``pos`` falls, before the kick from
+``pos_bar`` arrives, so ``link`` stays at VDD while ``top`` is still boosted.
+With 0.8 V on ``inn`` that left about 0.7 V across XM18, which held ``gate_nn``
+up against the release. The kick on ``release_nn`` decayed first, ``gate_nn``
+stalled near 0.45 V, and the release latch (XM22, XM23, XR4) drifted until it
+snapped, at every opening. ngspice named the ``vneg`` well diode of
+``xsel.xw1``, which was only the first device to fail its convergence test.
+
+**The selector's link now follows top.** Each bootstrap has a follower from
+``link`` to ``top`` (XM46 and XM47 in the first one). The inner device is gated
+by ``gate``, so it only conducts once the gate falls, and ``link`` then comes
+down with ``top`` and cannot turn the link PMOS on again. The outer device is
+gated by ``level``, which a minimum PMOS from ``pos`` (gate on ``bottom``) pulls
+up as soon as ``pos`` rises and down to a threshold above ``bottom`` when
+``pos`` falls. The follower is therefore off for the closing kick. Every
+selector device now sees at most 1.644 V from gate to channel at ff_hot
+(switch bench), on XM5, whose gate meets VDD. A shorter XM9 alone did not
+work: at 1 um the link still put 1.89 V across XM18, and at 0.7 um the
+switches no longer tracked full scale (switch bench at ff_hot, scratch
+copies). Each selector bootstrap also sits in an isolated p-well on its
+``bottom`` node (four wells, 56 MOSFETs in the selector).
+
+**Bootstrap wells in the sampling switches stopped two long runs.** A boosted
+gate sits at the input plus VDD while the switch conducts, which puts up to
+2.2 V across the oxide to a grounded body at ff_hot. With every boosted NMOS
+of the sampling switches also in an isolated p-well on its bootstrap's
+``bottom`` node (commit "Draft bootstrap wells in the switches with a link
+follower in the selector"), both oxide rows passed at 1.644 V and the code
+bench at tt gave 2.0 LSB in part 1, but part 1 at ss_cold stopped at 85.75 us,
+on the falling clock edge that opens the top-plate short, and the droop run at
+ff_hot stopped at 20.0 us, both naming the selector's ``vneg`` well diode. In scratch
+copies each half alone ran both benches to their end, so the sampling switches keep their
+grounded bodies and ``switch_oxide`` stays open at 2.16 V, gate to body on the
+boosted NMOS of the sampling switches (switch bench at ff_hot).
 
 **A wide link clamp stopped the selector at ss_cold.** A 0.5 um clamp on the
 selector's link node absorbed the closing kick, and the bus stuck at 0.26 V.
@@ -244,8 +277,8 @@ failed its convergence test. Merging wells, a wire estimate on every net and
 ``rshunt=1e15`` (1 fA at 1 V) moved the stop but did not end it. The droop bench
 now sets reltol=1e-4 and trtol=1, which carried it to its end at ff_hot. The
 code bench at ss_cold stopped 170 ns after the selector opened with the
-selector's clamps and shorter release devices, and runs to its end with the
-first selector.
+selector's clamps and shorter release devices (see the sampling switches
+above).
 
 **The weight runs stop inside a level-shifter flip.** Every weight sample
 stops 0.6 ns into an edge of the top reset or the short, while the shifters of

@@ -224,11 +224,12 @@ were run on short cases. The table keeps each finding and where it stands.
      - The bootstrap link node reached 1.96 V at the hold edge.
      - reliability
      - In the sampling switch a minimum PMOS clamp holds ``link`` at VDD from
-       the hold edge, and the release device is shorter. The same change in
-       the selector stopped the ss_cold code runs, so the selector keeps its
-       first netlist (design notes, sampling switches).
-     - Rows ``switch_gate_channel`` (1.91 V) and ``switch_oxide`` (2.21 V),
-       switch bench at ff_hot, both *pending*.
+       the hold edge, and the release device is shorter. In the selector a
+       follower pulls ``link`` down with ``top`` once the gate falls (design
+       notes, sampling switches). Bootstrap wells for the boosted NMOS of the
+       sampling switches stopped two long runs and were left out.
+     - Row ``switch_gate_channel`` (1.644 V, switch bench at ff_hot).
+       ``switch_oxide`` (2.16 V gate to body) is *pending*.
    * - R18
      - At 20 kS/s the eight groups of a window droop together.
      - product misses at speed

@@ -15,16 +15,11 @@ XM4 bottom ground_gate vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, bott
 XR1 trk_bar ground_gate vss rhigh w=0.5u l=40u $ about 120 kohm
 XC2 ground_gate vss cap_cmim w=3u l=3u $ about 15 fF, 2 ns with XR1
 
-* Put every NMOS with a boosted gate in an isolated p-well on bottom. The well then sits at the
-* input while tracking and at ground while holding, so no gate sees more than the boost against
-* its body and the held nodes keep a grounded body.
-XW2 bottom vdd vss isolbox w=5u l=5u $ six small NMOS
-
 * place the capacitor between bus and gate while tracking
-XM5 bus gate bottom bottom sg13_lv_nmos w=0.15u l=1u ng=1 $ slow, so link keeps up with bottom and the bus sees little of the edges
+XM5 bus gate bottom vss sg13_lv_nmos w=0.15u l=1u ng=1 $ slow, so link keeps up with bottom and the bus sees little of the edges
 XM6 gate link top top sg13_lv_pmos w=0.15u l=0.2u ng=1 $ slightly long, it leaks from top into vneg while holding
 XM7 link gate top top sg13_lv_pmos w=0.15u l=2u ng=1 $ weak, so the kick on link wins at the track edge
-XM8 link gate bottom bottom sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the hold kick on link turns XM6 off before it reaches bottom
+XM8 link gate bottom vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the hold kick on link turns XM6 off before it reaches bottom
 XC3 link trk_bar cap_cmim w=4u l=4u $ kicks link, about 25 fF against 5 fF
 
 * Clamp link to vdd at the hold edge. The kick alone took link to 1.9 V while gate
@@ -45,10 +40,10 @@ XC4 release trk_bar cap_cmim w=3u l=3u $ kicks release on both edges
 * Each node sees a stack while holding. The device on the node has its gate at ground,
 * so it sees at most VREF across its oxide, and the bus side device, gated from vneg,
 * cuts the channel. The three nodes hold one sample, so they share the bus side device.
-XM12 middle gate bus bottom sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, gate at vneg while holding
-XM13 m5 node_gate middle bottom sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width on a held node
-XM14 m4 node_gate middle bottom sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width on a held node
-XM16 m3 node_gate middle bottom sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width on a held node
+XM12 middle gate bus vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, gate at vneg while holding
+XM13 m5 node_gate middle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width on a held node
+XM14 m4 node_gate middle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width on a held node
+XM16 m3 node_gate middle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width on a held node
 
 * boost node_gate from top while tracking and ground it while holding
 XM17 node_gate link top top sg13_lv_pmos w=0.15u l=0.2u ng=1 $ matches XM6, leaks from top into ground while holding

@@ -60,8 +60,8 @@ that is not met. The margin is the limit less the worst figure.
 | power_vref | 0.1 uW | 2.74 uW from VREF (the divider rails) | | tt | pre-run power | pending |
 | gain_error | 0.045 % | -0.034 % | 0.011 % | tt | pre-run gain | met |
 | hold_leakage | 1.5 LSB | 0.95 LSB | 0.55 LSB | ff_hot | pre-run leakage | met |
-| switch_gate_channel | 1.65 V | 1.91 V at the selector's link | | ff_hot | pre-run switch | pending |
-| switch_oxide | 1.65 V | 2.21 V gate to body | | ff_hot | pre-run switch | pending |
+| switch_gate_channel | 1.65 V | 1.644 V | 0.006 V | ff_hot | pre-run switch | met |
+| switch_oxide | 1.65 V | 2.16 V gate to body | | ff_hot | pre-run switch | pending |
 | startup | 100 us | 5.08 to 5.25 us | 95 us | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vneg | 30 mV | 5.9 to 29.2 mV | 0.8 mV | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vpos | 30 mV | 3.4 to 27.4 mV | 2.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
