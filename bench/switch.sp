@@ -60,56 +60,44 @@ set devices = ( $devices xsel.xm3 neg xsel.neg_bar vss vss )
 set devices = ( $devices xsel.xm4 neg xsel.neg_bar vdd vdd )
 set devices = ( $devices xsel.xm5 xsel.gate_pp xsel.top_pp vdd xsel.top_pp )
 set devices = ( $devices xsel.xm6 xsel.ground_pp xsel.bottom_pp vss vss )
-set devices = ( $devices xsel.xm7 xsel.gate_pp inp xsel.bottom_pp xsel.bottom_pp )
+set devices = ( $devices xsel.xm7 xsel.gate_pp inp xsel.bottom_pp vss )
 set devices = ( $devices xsel.xm8 xsel.link_pp xsel.gate_pp xsel.top_pp xsel.top_pp )
 set devices = ( $devices xsel.xm9 xsel.gate_pp xsel.link_pp xsel.top_pp xsel.top_pp )
-set devices = ( $devices xsel.xm45 xsel.bottom_pp pos xsel.level_pp vdd )
-set devices = ( $devices xsel.xm46 xsel.level_pp xsel.link_pp xsel.follow_pp xsel.top_pp )
-set devices = ( $devices xsel.xm47 xsel.gate_pp xsel.follow_pp xsel.top_pp xsel.top_pp )
-set devices = ( $devices xsel.xm10 xsel.gate_pp xsel.link_pp xsel.bottom_pp xsel.bottom_pp )
+set devices = ( $devices xsel.xm10 xsel.gate_pp xsel.link_pp xsel.bottom_pp vss )
 set devices = ( $devices xsel.xm11 vdd xsel.gate_pp xsel.cascode_pp vneg )
 set devices = ( $devices xsel.xm12 xsel.release_pp xsel.cascode_pp vneg vneg )
 set devices = ( $devices xsel.xm13 xsel.cascode_pp xsel.clamp_pp vneg vneg )
-set devices = ( $devices xsel.xm14 xsel.gate_pp busp inp xsel.bottom_pp )
+set devices = ( $devices xsel.xm14 xsel.gate_pp busp inp vss )
 set devices = ( $devices xsel.xm15 xsel.gate_nn xsel.top_nn vdd xsel.top_nn )
 set devices = ( $devices xsel.xm16 xsel.ground_nn xsel.bottom_nn vss vss )
-set devices = ( $devices xsel.xm17 xsel.gate_nn inn xsel.bottom_nn xsel.bottom_nn )
+set devices = ( $devices xsel.xm17 xsel.gate_nn inn xsel.bottom_nn vss )
 set devices = ( $devices xsel.xm18 xsel.link_nn xsel.gate_nn xsel.top_nn xsel.top_nn )
 set devices = ( $devices xsel.xm19 xsel.gate_nn xsel.link_nn xsel.top_nn xsel.top_nn )
-set devices = ( $devices xsel.xm48 xsel.bottom_nn pos xsel.level_nn vdd )
-set devices = ( $devices xsel.xm49 xsel.level_nn xsel.link_nn xsel.follow_nn xsel.top_nn )
-set devices = ( $devices xsel.xm50 xsel.gate_nn xsel.follow_nn xsel.top_nn xsel.top_nn )
-set devices = ( $devices xsel.xm20 xsel.gate_nn xsel.link_nn xsel.bottom_nn xsel.bottom_nn )
+set devices = ( $devices xsel.xm20 xsel.gate_nn xsel.link_nn xsel.bottom_nn vss )
 set devices = ( $devices xsel.xm21 vdd xsel.gate_nn xsel.cascode_nn vneg )
 set devices = ( $devices xsel.xm22 xsel.release_nn xsel.cascode_nn vneg vneg )
 set devices = ( $devices xsel.xm23 xsel.cascode_nn xsel.clamp_nn vneg vneg )
-set devices = ( $devices xsel.xm24 xsel.gate_nn busn inn xsel.bottom_nn )
+set devices = ( $devices xsel.xm24 xsel.gate_nn busn inn vss )
 set devices = ( $devices xsel.xm25 xsel.gate_pn xsel.top_pn vdd xsel.top_pn )
 set devices = ( $devices xsel.xm26 xsel.ground_pn xsel.bottom_pn vss vss )
-set devices = ( $devices xsel.xm27 xsel.gate_pn inp xsel.bottom_pn xsel.bottom_pn )
+set devices = ( $devices xsel.xm27 xsel.gate_pn inp xsel.bottom_pn vss )
 set devices = ( $devices xsel.xm28 xsel.link_pn xsel.gate_pn xsel.top_pn xsel.top_pn )
 set devices = ( $devices xsel.xm29 xsel.gate_pn xsel.link_pn xsel.top_pn xsel.top_pn )
-set devices = ( $devices xsel.xm51 xsel.bottom_pn neg xsel.level_pn vdd )
-set devices = ( $devices xsel.xm52 xsel.level_pn xsel.link_pn xsel.follow_pn xsel.top_pn )
-set devices = ( $devices xsel.xm53 xsel.gate_pn xsel.follow_pn xsel.top_pn xsel.top_pn )
-set devices = ( $devices xsel.xm30 xsel.gate_pn xsel.link_pn xsel.bottom_pn xsel.bottom_pn )
+set devices = ( $devices xsel.xm30 xsel.gate_pn xsel.link_pn xsel.bottom_pn vss )
 set devices = ( $devices xsel.xm31 vdd xsel.gate_pn xsel.cascode_pn vneg )
 set devices = ( $devices xsel.xm32 xsel.release_pn xsel.cascode_pn vneg vneg )
 set devices = ( $devices xsel.xm33 xsel.cascode_pn xsel.clamp_pn vneg vneg )
-set devices = ( $devices xsel.xm34 xsel.gate_pn busn inp xsel.bottom_pn )
+set devices = ( $devices xsel.xm34 xsel.gate_pn busn inp vss )
 set devices = ( $devices xsel.xm35 xsel.gate_np xsel.top_np vdd xsel.top_np )
 set devices = ( $devices xsel.xm36 xsel.ground_np xsel.bottom_np vss vss )
-set devices = ( $devices xsel.xm37 xsel.gate_np inn xsel.bottom_np xsel.bottom_np )
+set devices = ( $devices xsel.xm37 xsel.gate_np inn xsel.bottom_np vss )
 set devices = ( $devices xsel.xm38 xsel.link_np xsel.gate_np xsel.top_np xsel.top_np )
 set devices = ( $devices xsel.xm39 xsel.gate_np xsel.link_np xsel.top_np xsel.top_np )
-set devices = ( $devices xsel.xm54 xsel.bottom_np neg xsel.level_np vdd )
-set devices = ( $devices xsel.xm55 xsel.level_np xsel.link_np xsel.follow_np xsel.top_np )
-set devices = ( $devices xsel.xm56 xsel.gate_np xsel.follow_np xsel.top_np xsel.top_np )
-set devices = ( $devices xsel.xm40 xsel.gate_np xsel.link_np xsel.bottom_np xsel.bottom_np )
+set devices = ( $devices xsel.xm40 xsel.gate_np xsel.link_np xsel.bottom_np vss )
 set devices = ( $devices xsel.xm41 vdd xsel.gate_np xsel.cascode_np vneg )
 set devices = ( $devices xsel.xm42 xsel.release_np xsel.cascode_np vneg vneg )
 set devices = ( $devices xsel.xm43 xsel.cascode_np xsel.clamp_np vneg vneg )
-set devices = ( $devices xsel.xm44 xsel.gate_np busp inn xsel.bottom_np )
+set devices = ( $devices xsel.xm44 xsel.gate_np busp inn vss )
 set devices = ( $devices xswp.xm1 trk xswp.trk_bar vss vss )
 set devices = ( $devices xswp.xm2 trk xswp.trk_bar vdd vdd )
 set devices = ( $devices xswp.xm3 xswp.gate xswp.top vdd xswp.top )

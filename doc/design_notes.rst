@@ -68,19 +68,24 @@ stalled near 0.45 V, and the release latch (XM22, XM23, XR4) drifted until it
 snapped, at every opening. ngspice named the ``vneg`` well diode of
 ``xsel.xw1``, which was only the first device to fail its convergence test.
 
-**The selector's link now follows top.** Each bootstrap has a follower from
-``link`` to ``top`` (XM46 and XM47 in the first one). The inner device is gated
-by ``gate``, so it only conducts once the gate falls, and ``link`` then comes
-down with ``top`` and cannot turn the link PMOS on again. The outer device is
-gated by ``level``, which a minimum PMOS from ``pos`` (gate on ``bottom``) pulls
-up as soon as ``pos`` rises and down to a threshold above ``bottom`` when
-``pos`` falls. The follower is therefore off for the closing kick. Every
-selector device now sees at most 1.644 V from gate to channel at ff_hot
-(switch bench), on XM5, whose gate meets VDD. A shorter XM9 alone did not
-work: at 1 um the link still put 1.89 V across XM18, and at 0.7 um the
-switches no longer tracked full scale (switch bench at ff_hot, scratch
-copies). Each selector bootstrap also sits in an isolated p-well on its
-``bottom`` node (four wells, 56 MOSFETs in the selector).
+**A link follower in the selector met the gate-channel row, but not in
+CI.** In a cut kept in the history (commit "Keep the selector's link follower
+and return the sampling switches to grounded bodies"), each bootstrap has a
+follower from ``link`` to ``top`` (XM46 and XM47 in the first one). The inner
+device is gated by ``gate``, so it only conducts once the gate falls, and
+``link`` then comes down with ``top`` and cannot turn the link PMOS on again.
+The outer device is gated by ``level``, which a minimum PMOS from ``pos`` (gate
+on ``bottom``) pulls up as soon as ``pos`` rises and down to a threshold above
+``bottom`` when ``pos`` falls, so the follower is off for the closing kick.
+Each selector bootstrap also sits in an isolated p-well on its ``bottom`` node
+(four wells, 56 MOSFETs in the selector). Every selector device then saw at
+most 1.644 V from gate to channel at ff_hot (switch bench), on XM5, whose gate
+meets VDD. Its clean-clone CI run, together with the top reset's wire
+estimates below, passed the droop run at ff_hot but stopped the code bench at
+ss_cold in part 1 at 220.26 us, naming the selector's ``vneg`` well diode, so
+the selector is back at its first netlist. A shorter XM9 alone did not work:
+at 1 um the link still put 1.89 V across XM18, and at 0.7 um the switches no
+longer tracked full scale (switch bench at ff_hot, scratch copies).
 
 **Bootstrap wells in the sampling switches stopped two long runs.** A boosted
 gate sits at the input plus VDD while the switch conducts, which puts up to
@@ -92,8 +97,8 @@ bench at tt gave 2.0 LSB in part 1, but part 1 at ss_cold stopped at 85.75 us,
 on the falling clock edge that opens the top-plate short, and the droop run at
 ff_hot stopped at 20.0 us, both naming the selector's ``vneg`` well diode. In scratch
 copies each half alone ran both benches to their end, so the sampling switches keep their
-grounded bodies and ``switch_oxide`` stays open at 2.16 V, gate to body on the
-boosted NMOS of the sampling switches (switch bench at ff_hot).
+grounded bodies. Both oxide rows stay open at 2.21 and 1.91 V (switch bench
+at ff_hot).
 
 **A wide link clamp stopped the selector at ss_cold.** A 0.5 um clamp on the
 selector's link node absorbed the closing kick, and the bus stuck at 0.26 V.
@@ -284,19 +289,22 @@ above).
 stops 0.6 ns into an edge of the top reset or the short, while the shifters of
 ``cs_top_reset`` flip. The shifter-flip bench (``bench/shifter_flip.sp``, a run
 outside CI) toggles one group shifter and the top reset from ideal rails with
-nothing else placed, and stops the same way at tt, 1.1 ns into a falling edge
-of the group shifter's input at 49.4 us. Scratch copies of it without the
+nothing else placed, and stops the same way at tt, at 74.5 us, on the falling
+edge of the short. Scratch copies of it without the
 shifter's ``isolbox`` stopped too, and ngspice then named the node ``vneg``, so
 the well diode it usually names is not the cause. In those copies the floating
 middle nodes of the stacked shifter devices sat beyond the rails at the last
 accepted point, kicked there by gate coupling. KLU or the default solver,
 reltol=1e-4, trtol=1, trap or gear, maxord=1, more Newton iterations, a larger
 gmin or abstol, ``cshunt`` or a finer supply ramp each moved the stop to
-another edge, and none removed it. ``cs_top_reset`` had no wire estimates at
-all, and now carries one on every net. In the weight bench (tt, two mismatch
-samples, KLU, reltol=1e-4, trtol=1) that let one sample run to its end, in
-464 s of CPU, with a largest group deviation of 0.033 %, while the other still
-stopped at 12.25 us. The cause is open, and the group weights are not
+another edge, and none removed it. ``cs_top_reset`` has no wire estimates at
+all. With one on every net (commit "Add the runs outside CI to the records,
+wire estimates to the top reset and a level-shifter flip bench"), one of two
+weight samples (tt, KLU, reltol=1e-4, trtol=1) ran to its end, in 464 s of CPU,
+with a largest group deviation of 0.033 %, while the other still stopped at
+12.25 us, and the shifter-flip bench stopped at 49.4 us. The wire estimates
+went out again with the link follower above, because the two were in CI
+together. The cause is open, and the group weights are not
 measured.
 
 Open findings

@@ -188,8 +188,7 @@ were run on short cases. The table keeps each finding and where it stands.
        side, and the droop bench tightens reltol to 1e-4 with trtol=1, which
        carries it to its end. The weight runs still stop, inside a flip of
        the top reset's level shifters; the stop is not tied to the well
-       diode that ngspice names, and ``cs_top_reset`` now carries wire
-       estimates on every net (design notes, simulation set-up).
+       diode that ngspice names (design notes, simulation set-up).
      - Row ``droop`` (droop bench, ff_hot); CI wall time in
        ``doc/cpu_budget.rst``. ``group_weight`` is *pending*.
    * - R14
@@ -224,12 +223,13 @@ were run on short cases. The table keeps each finding and where it stands.
      - The bootstrap link node reached 1.96 V at the hold edge.
      - reliability
      - In the sampling switch a minimum PMOS clamp holds ``link`` at VDD from
-       the hold edge, and the release device is shorter. In the selector a
-       follower pulls ``link`` down with ``top`` once the gate falls (design
-       notes, sampling switches). Bootstrap wells for the boosted NMOS of the
-       sampling switches stopped two long runs and were left out.
-     - Row ``switch_gate_channel`` (1.644 V, switch bench at ff_hot).
-       ``switch_oxide`` (2.16 V gate to body) is *pending*.
+       the hold edge, and the release device is shorter. A link clamp and a
+       link follower in the selector each met the gate-channel row but
+       stopped a code run at ss_cold, and bootstrap wells in the sampling
+       switches stopped two long runs, so the selector keeps its first
+       netlist (design notes, sampling switches).
+     - Rows ``switch_gate_channel`` (1.91 V) and ``switch_oxide`` (2.21 V),
+       switch bench at ff_hot, both *pending*.
    * - R18
      - At 20 kS/s the eight groups of a window droop together.
      - product misses at speed

@@ -435,8 +435,8 @@ logic. Its row ``shifter_flip_end`` asks for the full 200 us.
      - Figure
      - Verdict
    * - shifter_flip at tt
-     - stopped at 49.4 us, 1.1 ns into a falling edge of the shifter input,
-       naming the shifter's well diode
+     - stopped at 74.5 us, on the falling edge of the short, naming the
+       shifter's well diode
      - fails, no figure
 
 Record
@@ -480,5 +480,5 @@ and the netlists of ``546a245``.
      - ``e1ba785``
    * - shifter flip
      - ``shifter_flip``
-     - the commit that adds ``bench/shifter_flip.sp``; its ``cs_top_reset``
-       carries wire estimates
+     - the commit that returns the selector and the top reset to the netlists
+       of ``546a245``

@@ -57,32 +57,4 @@ XR1 vdd vcm vss rhigh w=0.5u l=2368u $ about 7 Mohm
 XR2 vcm vss vss rhigh w=0.5u l=1015u $ about 3 Mohm, VCM = 0.3 VDD
 XC1 vcm vss cap_cmim w=36u l=36u $ about 2 pF, holds VCM through a reset
 
-* add wire estimates
-XCW1 rst vss cparasitic c=2f $ input line from the logic
-XCW2 short vss cparasitic c=2f $ input line from the logic
-XCW3 rst_b vss cparasitic c=1f $ wire estimate
-XCW4 rst_a vss cparasitic c=1f $ wire estimate
-XCW5 short_b vss cparasitic c=1f $ wire estimate
-XCW6 short_a vss cparasitic c=1f $ wire estimate
-XCW7 reset_gate vss cparasitic c=10f $ line to six gates across both array halves
-XCW8 reset_gate_b vss cparasitic c=1f $ wire estimate
-XCW9 short_gate vss cparasitic c=3f $ line to the two short gates
-XCW10 short_gate_b vss cparasitic c=1f $ wire estimate
-XCW11 reset_gate_p vss cparasitic c=0.2f $ wire estimate
-XCW12 reset_gate_q vss cparasitic c=0.2f $ wire estimate
-XCW13 reset_gate_n vss cparasitic c=0.2f $ wire estimate
-XCW14 reset_gate_f vss cparasitic c=0.2f $ wire estimate
-XCW15 reset_gate_m vss cparasitic c=0.2f $ wire estimate
-XCW16 reset_gate_g vss cparasitic c=0.2f $ wire estimate
-XCW17 short_gate_p vss cparasitic c=0.2f $ wire estimate
-XCW18 short_gate_q vss cparasitic c=0.2f $ wire estimate
-XCW19 short_gate_n vss cparasitic c=0.2f $ wire estimate
-XCW20 short_gate_f vss cparasitic c=0.2f $ wire estimate
-XCW21 short_gate_m vss cparasitic c=0.2f $ wire estimate
-XCW22 short_gate_g vss cparasitic c=0.2f $ wire estimate
-XCW23 topp_reset_m vss cparasitic c=0.3f $ wire estimate
-XCW24 topn_reset_m vss cparasitic c=0.3f $ wire estimate
-XCW25 short_m vss cparasitic c=0.3f $ wire estimate
-XCW26 vcm vss cparasitic c=10f $ line to four switches across the array
-
 .ends cs_top_reset

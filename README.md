@@ -54,14 +54,14 @@ that is not met. The margin is the limit less the worst figure.
 | code_corners | 3 LSB | 2.0 and 2.2 LSB at ff_hot, 1.0 and 1.2 LSB at ss_cold | 0.8 LSB | tt, ss_cold, ff_hot | pre-run code, CI | met |
 | droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop, CI | met |
 | droop_stretch | 1.0 LSB | 0.70 LSB | 0.30 LSB | ff_hot | pre-run droop | met |
-| group_weight | 0.3 % | no figure: one of two samples ran to its end (0.033 %), the other stopped | | tt, 2 samples | pre-run weight | pending |
+| group_weight | 0.3 % | no figure, the runs stop early (with wire estimates on the top reset, kept in the history, one of two samples reached 0.033 %) | | tt | pre-run weight, CI | pending |
 | supply_ripple | 1 LSB | 0 LSB | 1 LSB | tt, ss_cold | pre-run ripple | met |
 | power | 1 uW | 0.33 uW from VDD | 0.67 uW | tt | pre-run power | met |
 | power_vref | 0.1 uW | 2.74 uW from VREF (the divider rails) | | tt | pre-run power | pending |
 | gain_error | 0.045 % | -0.034 % | 0.011 % | tt | pre-run gain | met |
 | hold_leakage | 1.5 LSB | 0.95 LSB | 0.55 LSB | ff_hot | pre-run leakage | met |
-| switch_gate_channel | 1.65 V | 1.644 V | 0.006 V | ff_hot | pre-run switch | met |
-| switch_oxide | 1.65 V | 2.16 V gate to body | | ff_hot | pre-run switch | pending |
+| switch_gate_channel | 1.65 V | 1.91 V at the selector's link | | ff_hot | pre-run switch | pending |
+| switch_oxide | 1.65 V | 2.21 V gate to body | | ff_hot | pre-run switch | pending |
 | startup | 100 us | 5.08 to 5.25 us | 95 us | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vneg | 30 mV | 5.9 to 29.2 mV | 0.8 mV | tt, ss_cold, ff_hot | pre-run startup | met |
 | startup_vpos | 30 mV | 3.4 to 27.4 mV | 2.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
