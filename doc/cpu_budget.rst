@@ -11,7 +11,7 @@ Measured run times
 ------------------
 
 The figures are the ngspice analysis times of single-thread runs on this
-machine, from ``signoff sim`` of the committed benches on the schematic
+machine, from the clean-clone CI run of the committed benches on the schematic
 netlists, with eight runs sharing the eight cores.
 
 .. list-table::
@@ -22,16 +22,25 @@ netlists, with eight runs sharing the eight cores.
      - CPU time
    * - code, one part at tt (six windows)
      - 236 us
-     - 2,227 to 2,241 s (9.5 s per us)
-   * - code, one part at ff_hot
+     - 1,696 to 1,700 s (7.2 s per us)
+   * - code, one part at ss_cold or ff_hot
      - 236 us
-     - 2,274 to 2,289 s
+     - 1,682 to 1,788 s
+   * - ripple at tt and ss_cold
+     - two windows twice
+     - 1,531 and 1,429 s
+   * - power at tt
+     - one window and an idle stretch
+     - 706 s
    * - droop at ff_hot, array side of one group
      - 380 us
-     - 773 s
+     - 497 s
    * - gain at tt
      - 27 us
-     - 275 s
+     - 212 s
+   * - weight, one sample at tt
+     - 36 us, or less where it stops
+     - 31 to 367 s (336 to 367 s for the 4 samples that end)
    * - startup, hold rails alone
      - 30 us
      - about 12 s
@@ -42,7 +51,9 @@ netlists, with eight runs sharing the eight cores.
      -
      - about 2 s
 
-The first build took 11.8 s per simulated microsecond at tt. The drivers on
+An earlier CI run of the same netlists gave 9.5 s per microsecond for the
+code parts at tt, so the figure moves by about a quarter with the load on the
+machine. The first build took 11.8 s per simulated microsecond at tt. The drivers on
 level lines removed about 270 MOSFETs, and the stacked sampling switches added
 some back. The plan's aim of 4 s per microsecond is not reached.
 
@@ -57,19 +68,19 @@ CI table
      - CPU estimate
    * - code
      - 6 (two parts at tt, ss_cold and ff_hot)
-     - 38 min a run
+     - 28 to 30 min a run
    * - ripple
      - 2 (tt, ss_cold)
-     - 33 min a run
+     - 24 to 26 min a run
    * - power
      - 1 (tt)
-     - 18 min
+     - 12 min
    * - droop
      - 1 (ff_hot)
-     - 13 min
+     - 8 min
    * - weight
      - 30 samples at tt
-     - 1 to 2 min a sample while the runs stop early
+     - 0.5 to 6 min a sample while most runs stop early
    * - gain
      - 1 (tt)
      - 5 min
@@ -83,8 +94,8 @@ CI table
      - 30 samples at tt
      - 1 min a sample
 
-That is about 410 CPU-minutes. The CI run of a clean clone took 70 minutes on
-8 cores (``signoff run`` 4,184 s of it), because the six code runs of about
-38 minutes went first and the two ripple runs started only after them. It
-misses the aim of 30 minutes on 8 cores and would take about 3.5 hours on a
-machine with 2 cores, past the CI limit.
+That is about 350 CPU-minutes. The latest CI run of a clean clone took 56
+minutes on 8 cores (``signoff run`` 3,339 s of it): the six code runs went
+first, and the two ripple runs started only after them. It misses the aim of
+30 minutes on 8 cores and would take about 2.9 hours on a machine with 2
+cores, past the CI limit.

@@ -80,10 +80,11 @@ on ``bottom``) pulls up as soon as ``pos`` rises and down to a threshold above
 Each selector bootstrap also sits in an isolated p-well on its ``bottom`` node
 (four wells, 56 MOSFETs in the selector). Every selector device then saw at
 most 1.644 V from gate to channel at ff_hot (switch bench), on XM5, whose gate
-meets VDD. Its clean-clone CI run, together with the top reset's wire
-estimates below, passed the droop run at ff_hot but stopped the code bench at
-ss_cold in part 1 at 220.26 us, naming the selector's ``vneg`` well diode, so
-the selector is back at its first netlist. A shorter XM9 alone did not work:
+meets VDD. In a clean-clone CI run of that commit, which also carries the
+top reset's wire estimates below, the droop bench at ff_hot and five of the six
+code runs reached their end, but part 1 at ss_cold stopped at 220.26 us, naming
+the selector's ``vneg`` well diode. That CI run was ended there, and the selector
+is back at its first netlist. A shorter XM9 alone did not work:
 at 1 um the link still put 1.89 V across XM18, and at 0.7 um the switches no
 longer tracked full scale (switch bench at ff_hot, scratch copies).
 
@@ -95,9 +96,9 @@ of the sampling switches also in an isolated p-well on its bootstrap's
 follower in the selector"), both oxide rows passed at 1.644 V and the code
 bench at tt gave 2.0 LSB in part 1, but part 1 at ss_cold stopped at 85.75 us,
 on the falling clock edge that opens the top-plate short, and the droop run at
-ff_hot stopped at 20.0 us, both naming the selector's ``vneg`` well diode. In scratch
-copies each half alone ran both benches to their end, so the sampling switches keep their
-grounded bodies. Both oxide rows stay open at 2.21 and 1.91 V (switch bench
+ff_hot stopped at 20.0 us, both naming the selector's ``vneg`` well diode.
+In scratch copies each half alone ran both benches to their end, so the
+sampling switches keep their grounded bodies. Both oxide rows stay open at 2.21 and 1.91 V (switch bench
 at ff_hot).
 
 **A wide link clamp stopped the selector at ss_cold.** A 0.5 um clamp on the
@@ -304,8 +305,10 @@ weight samples (tt, KLU, reltol=1e-4, trtol=1) ran to its end, in 464 s of CPU,
 with a largest group deviation of 0.033 %, while the other still stopped at
 12.25 us, and the shifter-flip bench stopped at 49.4 us. The wire estimates
 went out again with the link follower above, because the two were in CI
-together. The cause is open, and the group weights are not
-measured.
+together. In the CI run of the present netlists 4 of the 30 weight samples
+ran to their end, with largest group deviations of 0.065 to 0.107 %, and the
+other 26 stopped between 6.25 and 27.25 us. The cause is open, and the group
+weights are not measured.
 
 Open findings
 -------------

@@ -54,7 +54,7 @@ that is not met. The margin is the limit less the worst figure.
 | code_corners | 3 LSB | 2.0 and 2.2 LSB at ff_hot, 1.0 and 1.2 LSB at ss_cold | 0.8 LSB | tt, ss_cold, ff_hot | pre-run code, CI | met |
 | droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop, CI | met |
 | droop_stretch | 1.0 LSB | 0.70 LSB | 0.30 LSB | ff_hot | pre-run droop | met |
-| group_weight | 0.3 % | no figure, the runs stop early (with wire estimates on the top reset, kept in the history, one of two samples reached 0.033 %) | | tt | pre-run weight, CI | pending |
+| group_weight | 0.3 % | no figure: 26 of 30 samples stop early; the 4 that end give at most 0.107 % | | tt, 30 samples | CI | pending |
 | supply_ripple | 1 LSB | 0 LSB | 1 LSB | tt, ss_cold | pre-run ripple | met |
 | power | 1 uW | 0.33 uW from VDD | 0.67 uW | tt | pre-run power | met |
 | power_vref | 0.1 uW | 2.74 uW from VREF (the divider rails) | | tt | pre-run power | pending |
@@ -72,7 +72,7 @@ The full-scale codes still fall 1 to 2 LSB short. The gain bench puts the signal
 0.04 % of the DAC, and a stepped SAR run traced the short codes to comparator decisions near full
 scale (`doc/design_notes.rst`). The hold rails are still the capacitive dividers of VREF, so the
 rails draw about 2.7 uW from VREF, which `power_vref` holds open. From the measured run times a
-whole CI run took 70 minutes on 8 cores in a clean clone (`doc/cpu_budget.rst`).
+whole CI run took 56 minutes on 8 cores in a clean clone (`doc/cpu_budget.rst`).
 The CI run repeated every pre-run figure above.
 
 The runs outside CI (`doc/runs_outside_ci.rst`, schematic) hold the code row at both ends of the
