@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 PART ?= 1
 
-.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_high_tight common_mode_middle strobes_50us paced_window shifter_flip
+.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_high_tight common_mode_middle strobes_50us paced_window shifter_flip crossings_split
 
 all: rtl stimulus
 
@@ -49,62 +49,52 @@ RUNS := runs/outside_ci.toml
 RUN_LOGS := build/runs
 JOBS ?= 2
 CROSSED := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+SPLIT := ss_cold_res_bcs,ss_cold_cap_bcs
+comma := ,
+
+# Run signoff sim on RUNS with the given benches and options, into
+# build/pre/TARGET, and keep its output in build/runs/TARGET.log.
+define run_outside
+	mkdir -p $(RUN_LOGS)
+	signoff sim $(RUNS) $(1) --samples 0 --out build/pre/$@ > $(RUN_LOGS)/$@.log 2>&1; \
+	    status=$$?; cat $(RUN_LOGS)/$@.log; exit $$status
+endef
 
 # block benches at corners whose supply, temperature or passives are crossed
 crossings:
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) startup comparator switch leakage gain --corner $(CROSSED) --samples 0 -j $(JOBS) \
-	    --out build/pre/crossings > $(RUN_LOGS)/crossings.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/crossings.log; exit $$status
+	$(call run_outside,startup comparator switch leakage gain --corner $(CROSSED) -j $(JOBS))
+
+# the switch bench at ss_cold with only the resistors or only the capacitors at bcs
+crossings_split:
+	$(call run_outside,switch --corner $(SPLIT) -j $(JOBS))
 
 # code part 1 and droop at ff, 1.08 V, 85 C, where the PMOS off-gate sits closest to VREF
 crossing_channel: rtl stimulus
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) code droop --corner ff_hot_low --samples 0 -j $(JOBS) \
-	    --out build/pre/crossing_channel > $(RUN_LOGS)/crossing_channel.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/crossing_channel.log; exit $$status
+	$(call run_outside,code droop --corner ff_hot_low -j $(JOBS))
 
 # full-scale windows at both ends of the input common-mode range
 common_mode_ends: rtl bench/common_mode_low_stimulus.sp bench/common_mode_high_stimulus.sp
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) common_mode_low common_mode_high --corner ff_hot,ss_cold --samples 0 -j $(JOBS) \
-	    --out build/pre/common_mode_ends > $(RUN_LOGS)/common_mode_ends.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/common_mode_ends.log; exit $$status
+	$(call run_outside,common_mode_low common_mode_high --corner ff_hot$(comma)ss_cold -j $(JOBS))
 
 # the high end again at reltol=1e-4, for a run that stops at the default tolerance
 common_mode_high_tight: rtl bench/common_mode_high_stimulus.sp
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) common_mode_high_tight --corner ff_hot --samples 0 \
-	    --out build/pre/common_mode_high_tight > $(RUN_LOGS)/common_mode_high_tight.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/common_mode_high_tight.log; exit $$status
+	$(call run_outside,common_mode_high_tight --corner ff_hot)
 
 # the same windows at 0.50 V, the reference for the ends and the paced window
 common_mode_middle: rtl bench/common_mode_mid_stimulus.sp
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) common_mode_mid --corner ff_hot,ss_cold --samples 0 -j $(JOBS) \
-	    --out build/pre/common_mode_middle > $(RUN_LOGS)/common_mode_middle.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/common_mode_middle.log; exit $$status
+	$(call run_outside,common_mode_mid --corner ff_hot$(comma)ss_cold -j $(JOBS))
 
 # last strobe of a window 50 us after the one before
 strobes_50us: rtl bench/strobes_stimulus.sp
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) strobes --corner ff_hot --samples 0 --out build/pre/strobes_50us \
-	    > $(RUN_LOGS)/strobes_50us.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/strobes_50us.log; exit $$status
+	$(call run_outside,strobes --corner ff_hot)
 
 # one full-scale window paced at 20 kS/s, about 35 min of CPU
 paced_window: rtl bench/paced_stimulus.sp
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) paced --corner ff_hot --samples 0 --out build/pre/paced_window \
-	    > $(RUN_LOGS)/paced_window.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/paced_window.log; exit $$status
+	$(call run_outside,paced --corner ff_hot)
 
 # one group shifter and the top reset toggling, for the "timestep too small" stops
 shifter_flip:
-	mkdir -p $(RUN_LOGS)
-	signoff sim $(RUNS) shifter_flip --corner tt --samples 0 --out build/pre/shifter_flip \
-	    > $(RUN_LOGS)/shifter_flip.log 2>&1; \
-	    status=$$?; cat $(RUN_LOGS)/shifter_flip.log; exit $$status
+	$(call run_outside,shifter_flip --corner tt)
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done

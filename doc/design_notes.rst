@@ -62,10 +62,10 @@ row but stopped the code bench at ss_cold with "timestep too small" at 49.4 us
 and 55.0 us, 170 ns after the selector opened. A scratch copy of that selector,
 not kept, showed why. The clamp turns on as ``pos`` falls, before the kick from
 ``pos_bar`` arrives, so ``link`` stays at VDD while ``top`` is still boosted.
-With 0.8 V on ``inn`` that left about 0.7 V across XM18, which held ``gate_nn``
-up against the release. The kick on ``release_nn`` decayed first, ``gate_nn``
-stalled near 0.45 V, and the release latch (XM22, XM23, XR4) drifted until it
-snapped, at every opening. ngspice named the ``vneg`` well diode of
+The boosted ``top`` against the clamped ``link`` then
+kept XM18 on, which held ``gate_nn`` up against the release. The kick on
+``release_nn`` decayed first, ``gate_nn`` stalled part way down, and the release
+latch (XM22, XM23, XR4) drifted until it snapped, at every opening. ngspice named the ``vneg`` well diode of
 ``xsel.xw1``, which was only the first device to fail its convergence test.
 
 **A link follower in the selector met the gate-channel row, but not in
@@ -84,9 +84,9 @@ meets VDD. In a clean-clone CI run of that commit, which also carries the
 top reset's wire estimates below, the droop bench at ff_hot and five of the six
 code runs reached their end, but part 1 at ss_cold stopped at 220.26 us, naming
 the selector's ``vneg`` well diode. That CI run was ended there, and the selector
-is back at its first netlist. A shorter XM9 alone did not work:
-at 1 um the link still put 1.89 V across XM18, and at 0.7 um the switches no
-longer tracked full scale (switch bench at ff_hot, scratch copies).
+is back at its first netlist. A shorter XM9 alone did not work in
+scratch copies: the link still overstressed XM18 at 1 um, and from 0.7 um down
+the switches no longer tracked full scale.
 
 **Bootstrap wells in the sampling switches stopped two long runs.** A boosted
 gate sits at the input plus VDD while the switch conducts, which puts up to
@@ -319,9 +319,9 @@ that looked 0.45 % low. The gain bench compares one group's top-plate step
 with the C5 step on the same top plates and gives -0.034 % at tt (schematic),
 0.15 LSB at full scale, so the signal path is not the cause. Scratch runs on
 the first build's blocks, not kept in the project, applied the ideal code to
-the DAC and came within half an LSB of full scale, and stepped the SAR path
-with the comparator on the top plates: the comparator then misjudged by more
-than one LSB toward mid-code after a run of the opposite decision, while a
+the DAC and reached full scale, and stepped the SAR path with the comparator
+on the top plates: the comparator then misjudged toward mid-code after a run
+of the opposite decision, while a
 longer DAC settling time and buffered comparator outputs changed no decision.
 The tail node, which floats during reset, and the large input pair are the
 next suspects. A bench that holds the comparator to this is not built yet. The

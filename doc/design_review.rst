@@ -190,7 +190,8 @@ were run on short cases. The table keeps each finding and where it stands.
        the top reset's level shifters; the stop is not tied to the well
        diode that ngspice names (design notes, simulation set-up).
      - Row ``droop`` (droop bench, ff_hot); CI wall time in
-       ``doc/cpu_budget.rst``. ``group_weight`` is *pending*.
+       ``doc/cpu_budget.rst``; ``make shifter_flip`` reproduces the weight
+       stop. ``group_weight`` is *pending*.
    * - R14
      - Full-scale codes are 2 LSB short at tt and 3 LSB at ff_hot.
      - blocks code rows at the first slip

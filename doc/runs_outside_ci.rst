@@ -34,6 +34,14 @@ when one of its rows fails or gets no figure, and its log says which.
      - startup, comparator, switch, leakage, gain
      - ss_hot, ff_cold, ff_hot_low, ss_cold_bcs, ff_hot_wcs
      - 23 min for 25 runs, 17 of them in gain
+   * - ``make crossings_split``
+     - switch
+     - ss_cold_res_bcs, ss_cold_cap_bcs
+     - under a minute for 2 runs
+   * - ``make shifter_flip``
+     - shifter_flip
+     - tt
+     - about a minute
    * - ``make crossing_channel``
      - code (part 1), droop
      - ff_hot_low
@@ -250,8 +258,8 @@ Reference runs, started by hand:
      - the switches did not track, no figure
      - fails
 
-The two split corners ran from an uncommitted copy of the configuration with
-those two corners added. Their log is ``build/runs/split_ss_cold.log``.
+``make crossings_split`` runs the switch bench at the two split corners,
+which ``runs/outside_ci.toml`` defines.
 
 Channel at ff, 1.08 V, 85 C
 ---------------------------
@@ -458,8 +466,8 @@ and the netlists of ``546a245``.
      - ``reference_ss_cold``
      - ``8fac72d``
    * - switch at the split corners
-     - ``split_ss_cold``
-     - ``8fac72d``
+     - ``crossings_split``
+     - the commit that adds ``make crossings_split``
    * - channel at ff_hot_low
      - ``crossing_channel``
      - ``07b45ad``
