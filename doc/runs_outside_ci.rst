@@ -451,7 +451,9 @@ Record
 ------
 
 Each run used the benches, stimuli and configuration of the commit below,
-and the netlists of ``546a245``.
+and the netlists of ``546a245``. The window decks later moved their common part into
+``bench/channel_window.sp``, and the decks that ngspice reads are the same
+cards as those of the runs.
 
 .. list-table::
    :header-rows: 1
