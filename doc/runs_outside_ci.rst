@@ -452,8 +452,9 @@ Record
 
 Each run used the benches, stimuli and configuration of the commit below,
 and the netlists of ``546a245``. The window decks later moved their common part into
-``bench/channel_window.sp``, and the decks that ngspice reads are the same
-cards as those of the runs.
+``bench/channel_window.sp``. For common_mode_low, common_mode_high_tight and
+paced, the decks that ``signoff sim`` wrote were compared with those of the
+runs and hold the same cards; the other three were not compared.
 
 .. list-table::
    :header-rows: 1
