@@ -2,9 +2,12 @@ cssar datasheet
 ===============
 
 cssar converts the signed sum of eight strobed differential samples into one
-10-bit code. Each sample is taken on a hold group of its own, so the core can
-strobe the inputs at any pace down to eight clock cycles apart, and the code
-follows 12 cycles after the eighth strobe.
+10-bit code. Each sample is taken on a hold group of its own, and strobes must
+be at least eight clock cycles apart. The code errors below hold for strobes
+eight cycles apart. A full-scale window strobed at 20 kS/s misses the 3 LSB of
+the specification at ff_hot, because the droop of the eight groups adds up.
+``valid`` rises on the 14th rising edge after the edge that takes the eighth
+strobe.
 
 Transfer
 --------
@@ -121,12 +124,15 @@ closes on the falling edge, and the group tracks the selected input for one
 cycle. The next rising edge holds it, and ``slot`` advances. A strobe while
 ``busy`` is ignored and sets ``overrun``.
 
-After the eighth strobe the channel converts in 12 cycles. The top-plate
-reset opens on a rising edge and the P-N short on the following falling edge,
-the bottom plates move to the start state on the next rising edge, and ten
-bit cycles follow with the comparator deciding on each falling edge. The
-twelfth cycle copies the result into ``code``, raises ``valid`` and returns
-the array to its acquisition state.
+The rising edge after the one that takes the eighth strobe starts its track
+cycle, and the next one holds the group. The top-plate reset opens on the
+following rising edge and the P-N short on the falling edge after it, the
+bottom plates move to the start state on the next rising edge, and ten bit
+cycles follow with the comparator deciding on each falling edge. The rising
+edge that ends the last bit cycle, the 14th after the edge that takes the
+eighth strobe, copies the result into ``code``, raises ``valid`` and returns
+the array to its acquisition state. Read ``code`` while ``valid`` is high,
+because before that edge it still holds the previous result.
 
 Benches space strobes eight cycles apart and start a new window 16 cycles
 after the eighth strobe, which makes a window 36 us long. The product strobes
@@ -144,17 +150,22 @@ unit array not yet drawn. Each names the bench and corner that made it.
    * - Parameter
      - Figure
      - Run
-   * - Code error against round(512 + 448 s/VREF), ten windows
+   * - Code error against round(512 + 448 s/VREF), ten windows, strobes 8
+       cycles apart
      - 2.0 LSB
      - code bench, tt
-   * - Code error, ten windows
+   * - Code error, ten windows, strobes 8 cycles apart
      - 2.2 LSB
      - code bench, ff_hot
-   * - Code error, five windows of part 1
+   * - Code error, five windows of part 1, strobes 8 cycles apart
      - 1.0 LSB
      - code bench, ss_cold
+   * - Code error, one full-scale window strobed at 20 kS/s (100 cycles
+       apart), s = +0.9 V
+     - 4.2 LSB (911 for 915.2), fails the 3 LSB of the specification
+     - ``make paced_window``, ff_hot
    * - Code shift with 20 mV of 1 MHz ripple on VDD
-     - 0 LSB
+     - 0 LSB, ripple edges on the clock's falling edges
      - ripple bench, tt and ss_cold
    * - Droop of one group held 360 us, referred to the code
      - 0.70 LSB

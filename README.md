@@ -55,7 +55,7 @@ that is not met. The margin is the limit less the worst figure.
 | droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop, CI | met |
 | droop_stretch | 1.0 LSB | 0.70 LSB | 0.30 LSB | ff_hot | pre-run droop | met |
 | group_weight | 0.3 % | no figure: 26 of 30 samples stop early; the 4 that end give at most 0.107 % | | tt, 30 samples | CI | pending |
-| supply_ripple | 1 LSB | 0 LSB | 1 LSB | tt, ss_cold | pre-run ripple | met |
+| supply_ripple | 1 LSB | 0 LSB, ripple edges on the clock's falling edges | 1 LSB, for that phase alone | tt, ss_cold | pre-run ripple | met |
 | power | 1 uW | 0.33 uW from VDD | 0.67 uW | tt | pre-run power | met |
 | power_vref | 0.1 uW | 2.74 uW from VREF (the divider rails) | | tt | pre-run power | pending |
 | gain_error | 0.045 % | -0.034 % | 0.011 % | tt | pre-run gain | met |
