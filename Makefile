@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 PART ?= 1
 
-.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_high_tight common_mode_middle strobes_50us paced_window shifter_flip crossings_split
+.PHONY: all rtl stimulus test code signoff clean crossings crossing_channel common_mode_ends common_mode_high_tight common_mode_middle strobes_50us paced_window shifter_flip crossings_split powerup_core
 
 all: rtl stimulus
 
@@ -15,7 +15,7 @@ build/rtl/cs_ctrl.vvp: rtl/cs_ctrl.sv rtl/cs_ctrl_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 STIMULI := bench/code_stimulus.sp bench/ripple_stimulus.sp bench/power_stimulus.sp \
-           bench/droop_control.sp bench/weight_control.sp
+           bench/powerup_stimulus.sp bench/droop_control.sp bench/weight_control.sp
 RUN_STIMULI := bench/paced_stimulus.sp bench/strobes_stimulus.sp \
                bench/common_mode_low_stimulus.sp bench/common_mode_mid_stimulus.sp \
                bench/common_mode_high_stimulus.sp
@@ -33,6 +33,10 @@ bench/common_mode_mid_stimulus.sp: tests/cases/common_mode_windows.txt scripts/c
 
 bench/common_mode_high_stimulus.sp: tests/cases/common_mode_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
 	tclsh scripts/code_stimulus.tcl -common-mode 0.55 $< $@
+
+# reset released 3.25 us after the end of the power-up bench's 100 us supply ramp
+bench/powerup_stimulus.sp: tests/cases/powerup_windows.txt scripts/code_stimulus.tcl scripts/cssar/cssar.tcl
+	tclsh scripts/code_stimulus.tcl -reset-release 103.25e-6 $< $@
 
 bench/%_control.sp: scripts/control_stimulus.tcl
 	tclsh scripts/control_stimulus.tcl $* $@
@@ -91,6 +95,10 @@ strobes_50us: rtl bench/strobes_stimulus.sp
 # one full-scale window paced at 20 kS/s, about 35 min of CPU
 paced_window: rtl bench/paced_stimulus.sp
 	$(call run_outside,paced --corner ff_hot)
+
+# analog core from 100 us and 1 ms supply ramps with reset held through them
+powerup_core:
+	$(call run_outside,powerup_core --corner tt$(comma)ss_cold$(comma)ff_hot --at ramp=100u$(comma)1m -j $(JOBS))
 
 # one group shifter and the top reset toggling, for the "timestep too small" stops
 shifter_flip:

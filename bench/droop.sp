@@ -13,7 +13,7 @@ XWINN inn vss cparasitic c=10f $ pad-side route to the selector
 XWREF vref vss cparasitic c=150f $ reference route along 20 buffers
 
 * sign selector and buses
-XSEL inp inn busp busn sel_pos sel_neg vneg vdd vss cs_sign_selector
+XSEL inp inn busp busn sel_pos sel_neg reset_lo vneg vdd vss cs_sign_selector
 XWBP busp vss cparasitic c=25f $ bus route along eight switches
 XWBN busn vss cparasitic c=25f $ bus route along eight switches
 
@@ -52,7 +52,10 @@ XARRn topn bridgen m5n_0 vss vss vss vss vss vss vss m4n_0 vref vref vref vref v
 XRST topp topn bridgep bridgen top_rst top_short vcm vneg vdd vss cs_top_reset
 XWCP topp vss cparasitic c=3f $ comparator input
 XWCN topn vss cparasitic c=3f $ comparator input
-XRAIL rail_clk vref vpos vneg vdd vss cs_hold_rails
+* The rail reset is low from time zero, where the control file starts the rails. Its
+* shifter stays in, because it leaks into vneg and vpos.
+XLSR vss reset_lo reset_lo_b reset_hi reset_hi_b reset_a reset_b vpos vneg vdd vss cs_level_shifter
+XRAIL rail_clk reset_lo vref vpos vneg vdd vss cs_hold_rails
 .ends droop_core
 
 * supplies and reference, ramped from zero

@@ -70,12 +70,13 @@ Vinn_source inn_source 0 pwl(0 0.5 17.75u 0.5 17.752u 0.25 20.75u 0.25 20.752u 0
 * selector, array side and hold rails, without comparator
 XWINP inp 0 cparasitic c=10f $ pad-side route to the selector
 XWINN inn 0 cparasitic c=10f $ pad-side route to the selector
-XSEL inp inn busp busn sel_pos sel_neg vneg vdd 0 cs_sign_selector
+* The selector and the rails are out of reset from time zero, their reset line at vneg.
+XSEL inp inn busp busn sel_pos sel_neg vneg vneg vdd 0 cs_sign_selector
 XDAC busp busn vref trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 grp_off7 grp_off6 grp_off5 grp_off4
 + grp_off3 grp_off2 grp_off1 grp_off0 dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + dacn9 dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0 top_rst top_short topp topn vpos
 + vneg vdd 0 cs_dac
-XRAIL rail_clk vref vpos vneg vdd 0 cs_hold_rails
+XRAIL rail_clk vneg vref vpos vneg vdd 0 cs_hold_rails
 
 * top-plate difference after each step
 .meas tran topp_pos find v(topp) at=20.125u

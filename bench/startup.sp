@@ -12,10 +12,15 @@ vref_source vref_source 0 pwl(0 0 1u {vref})
 rref vref_source vref 50
 
 * rail clock from a bridge-like source, a quarter of the 2 MHz clock, from reset release
+* The rail reset falls one clock cycle earlier, as the logic releases it.
 vclock clock_source 0 pulse(0 {vdd} {release} 2n 2n 998n 2u)
 rclock clock_source clk 1k
+vreset reset_source 0 pwl(0 {vdd} {release - 500n} {vdd} {release - 498n} 0)
+rreset reset_source rst 1k
 
-xrails clk vref vpos vneg vdd 0 cs_hold_rails
+* rails with the shifter that moves their reset to vneg, as in the core
+xreset rst rst_lo rst_lo_b rst_hi rst_hi_b rst_a rst_b vpos vneg vdd 0 cs_level_shifter
+xrails clk rst_lo vref vpos vneg vdd 0 cs_hold_rails
 
 * load vneg with idle pre-drivers, half high and half low, about 100 nA at ff_hot
 xneg_high_a vdd_load vneg neg_high_m 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=54

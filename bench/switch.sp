@@ -23,7 +23,8 @@ RNEGSEL neg_source neg 100
 RTRK trk_source trk 100
 
 * selector and one group switch per half
-XSEL inp inn busp busn pos neg vneg vdd vss cs_sign_selector
+* The selector is out of reset, its reset line at vneg.
+XSEL inp inn busp busn pos neg vneg vneg vdd vss cs_sign_selector
 XWBP busp vss cparasitic c=25f
 XWBN busn vss cparasitic c=25f
 XSWP busp m5p m4p m3p trk vneg vdd vss cs_sample_switch
@@ -98,6 +99,14 @@ set devices = ( $devices xsel.xm41 vdd xsel.gate_np xsel.cascode_np vneg )
 set devices = ( $devices xsel.xm42 xsel.release_np xsel.cascode_np vneg vneg )
 set devices = ( $devices xsel.xm43 xsel.cascode_np xsel.clamp_np vneg vneg )
 set devices = ( $devices xsel.xm44 xsel.gate_np busp inn vss )
+set devices = ( $devices xsel.xm45 vneg xsel.cascode_pp xsel.reset_pp vneg )
+set devices = ( $devices xsel.xm46 vneg xsel.reset_pp vss vneg )
+set devices = ( $devices xsel.xm47 vneg xsel.cascode_nn xsel.reset_nn vneg )
+set devices = ( $devices xsel.xm48 vneg xsel.reset_nn vss vneg )
+set devices = ( $devices xsel.xm49 vneg xsel.cascode_pn xsel.reset_pn vneg )
+set devices = ( $devices xsel.xm50 vneg xsel.reset_pn vss vneg )
+set devices = ( $devices xsel.xm51 vneg xsel.cascode_np xsel.reset_np vneg )
+set devices = ( $devices xsel.xm52 vneg xsel.reset_np vss vneg )
 set devices = ( $devices xswp.xm1 trk xswp.trk_bar vss vss )
 set devices = ( $devices xswp.xm2 trk xswp.trk_bar vdd vdd )
 set devices = ( $devices xswp.xm3 xswp.gate xswp.top vdd xswp.top )

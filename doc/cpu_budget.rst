@@ -1,7 +1,7 @@
 CPU budget
 ==========
 
-The whole channel has about 850 MOSFETs, 180 MIM capacitors and the control
+The whole channel has about 880 MOSFETs, 180 MIM capacitors and the control
 logic in Icarus through d_cosim. A PSP MOSFET of the kit costs about 13 us of
 CPU per Newton iteration, so the device count and the number of time points
 set every run time. ngspice restarts its time step at every breakpoint of a
@@ -41,6 +41,9 @@ netlists, with eight runs sharing the eight cores.
    * - weight, one sample at tt
      - 36 us, or less where it stops
      - 31 to 367 s (336 to 367 s for the 4 samples that end)
+   * - powerup at ff_hot (pre-run, not from CI)
+     - 195 us, of which 100 us of supply ramp in reset
+     - 549 s
    * - startup, hold rails alone
      - 30 us
      - about 12 s
@@ -75,6 +78,9 @@ CI table
    * - power
      - 1 (tt)
      - 12 min
+   * - powerup
+     - 1 (ff_hot)
+     - 10 min
    * - droop
      - 1 (ff_hot)
      - 8 min
@@ -94,8 +100,9 @@ CI table
      - 30 samples at tt
      - 1 min a sample
 
-That is about 350 CPU-minutes. The latest CI run of a clean clone took 56
-minutes on 8 cores (``signoff run`` 3,339 s of it): the six code runs went
+That is about 360 CPU-minutes. The clean-clone CI run of commit ``0355fe1``,
+before the power-up bench, took 56 minutes on 8 cores (``signoff run`` 3,339 s
+of it): the six code runs went
 first, and the two ripple runs started only after them. It misses the aim of
 30 minutes on 8 cores and would take about 2.9 hours on a machine with 2
 cores, past the CI limit.

@@ -88,7 +88,8 @@ Ports
      - 2 MHz clock
    * - ``rst_n``
      - in
-     - asynchronous reset, low active
+     - asynchronous reset, low active; may be held low through the supply
+       ramp, during which the hold rails and the sign selector are held off
    * - ``sample``
      - in
      - one-cycle strobe from the core, taken on a rising edge
@@ -164,6 +165,10 @@ unit array not yet drawn. Each names the bench and corner that made it.
        apart), s = +0.9 V
      - 4.2 LSB (911 for 915.2), fails the 3 LSB of the specification
      - ``make paced_window``, ff_hot
+   * - Code error of the first two windows after a 100 us ramp of VDD and
+       VREF with ``rst_n`` low through it, full scale of both signs
+     - 2.0 LSB (958 for 960, 66 for 64)
+     - power-up bench, ff_hot
    * - Code shift with 20 mV of 1 MHz ripple on VDD
      - 0 LSB, ripple edges on the clock's falling edges
      - ripple bench, tt and ss_cold

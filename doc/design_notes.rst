@@ -14,7 +14,7 @@ its ports as ``logic`` and used ascending ranges, and one output vector was
 cause is the Icarus bridge, which takes nets only, maps descending ranges
 MSB first and stalls on bits 30 and 31 of a wider vector. The wrapper
 ``rtl/cs_ctrl_cosim.sv`` now has net ports, descending ranges and two output
-vectors of 28 and 29 bits, which the instance in ``ip/cs_channel.spice``
+vectors of 29 and 30 bits, which the instance in ``ip/cs_channel.spice``
 lists in one bracket. A bridge test deck showed ``busy`` falling at the
 expected 128.5 us afterwards.
 
@@ -100,6 +100,32 @@ ff_hot stopped at 20.0 us, both naming the selector's ``vneg`` well diode.
 In scratch copies each half alone ran both benches to their end, so the
 sampling switches keep their grounded bodies. Both oxide rows stay open at 2.21 and 1.91 V (switch bench
 at ff_hot).
+
+**The selector's bootstraps latched on during a slow power-up.** With VDD and
+VREF ramped together over 100 us and ``rst_n`` held low through the ramp, the
+first two windows after reset converted to 633 for 960 and 381 for 64 at
+ff_hot (power-up bench on the netlists before the fix). The selector's cross
+pairs have no link clamp, and at a few hundred millivolts of supply each
+``link`` settled low, where the weak 2 um XM9 could not hold it at ``top``.
+XM8 then passed ``top`` to the gate, and the latched bootstraps fed current into
+``vneg`` through their cascodes. The logic stops the rail clock in reset, so
+nothing held ``vneg``, which reached +0.41 V, and the gates sat at 1.10 V with
+both signs conducting. The rails could not pull ``vneg`` back after reset. The
+benches missed it because a 1 us ramp kicks every ``link`` up through XC3.
+Two first attempts failed in scratch runs of the core power-up deck at
+ff_hot, not kept: a clamp of ``vneg`` to ground in reset alone, and a reset
+device from each cascode to ``vneg``. In both the latched bootstraps held
+``vneg`` above ground against the clamp and the gates stayed up. The logic now
+drives ``rail_rst`` from reset until the first clock edge after it, which
+``cs_core`` shifts to ``vneg``..VDD. It clamps ``vneg`` to ground in
+``cs_hold_rails`` and pulls each selector cascode to ground through a stacked
+0.5 um pair (XM45 to XM52), so the fight current stays off ``vneg``. The gates
+then stay at ground, and once the supply passes a threshold XM9 lifts each
+``link`` to ``top``. The same ramp now gives 958 for 960 and 66 for 64, with the
+gates and ``vneg`` at -0.29 V before the first strobe (power-up bench, ff_hot).
+In the core power-up runs outside CI, with 100 us and 1 ms ramps at tt,
+ss_cold and ff_hot, the gates and ``vneg`` are within 51 uV of ground at reset
+release and at ``vneg`` 20 us later.
 
 **A wide link clamp stopped the selector at ss_cold.** A 0.5 um clamp on the
 selector's link node absorbed the closing kick, and the bus stuck at 0.26 V.
@@ -282,6 +308,12 @@ antenna diode) or the node ``vneg``. The name is only the first device that
 failed its convergence test. Merging wells, a wire estimate on every net and
 ``rshunt=1e15`` (1 fA at 1 V) moved the stop but did not end it. The droop bench
 now sets reltol=1e-4 and trtol=1, which carried it to its end at ff_hot. The
+core power-up run at tt stopped at a rail-clock edge 2.75 us after reset
+release with the default tolerances, and with reltol=1e-4 alone, with KLU or
+with gmin=1e-11 added. It ran to its end with reltol=1e-4 and trtol=1. At
+ss_cold that still stopped 6.75 us after release, and the run ended only once
+the rail clock and reset edges came 1.1 ns after the clock edge, as the
+channel's bridges place them. The deck now does both. The
 code bench at ss_cold stopped 170 ns after the selector opened with the
 selector's clamps and shorter release devices (see the sampling switches
 above).

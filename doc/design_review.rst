@@ -278,7 +278,7 @@ were run on short cases. The table keeps each finding and where it stands.
 Changes to the plan
 -------------------
 
-The plan changed in six places while the blocks were built. Each change was
+The plan changed in seven places while the blocks were built. Each change was
 worked through with the same cases as the plan, and the table keeps what was
 found.
 
@@ -353,3 +353,10 @@ found.
        conversion as a code period at 20 kS/s. Leakage during the longer holds
        is in the idle power.
      - Row ``power``.
+   * - C7
+     - A 100 us ramp in reset latched the selector's bootstraps on (633 for
+       960, ff_hot). ``rail_rst`` now grounds ``vneg`` and each selector
+       cascode in reset.
+     - wrong codes after power-up
+     - Gates and ``vneg`` stay grounded through the ramp.
+     - Row ``powerup_code``.

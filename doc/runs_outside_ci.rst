@@ -5,13 +5,16 @@ CI holds every row of the specification at tt, ss_cold and ff_hot, on benches
 short enough for its time limit. The runs in this guide take the channel
 further: the block benches at corners whose supply, temperature or passives
 are crossed, full-scale windows at both ends of the input common-mode range,
-a last strobe that follows the one before after 50 us of idle selector, and a
-whole window paced at 20 kS/s. They are too long for CI, so you start them by
+a last strobe that follows the one before after 50 us of idle selector, a
+whole window paced at 20 kS/s, and the analog core powered up from slow supply
+ramps. They are too long for CI, so you start them by
 hand with make, and their figures are recorded here, failures included.
 
-Every run simulated the schematic netlists of commit ``546a245``, because the
-unit array is not drawn yet. The runs add benches, stimuli and a configuration
-but change no netlist. ``signoff sim`` ends each log with "Not a sign-off",
+Every run simulated schematic netlists, because the unit array is not drawn
+yet. The core power-up runs used the netlists that hold the rails and the
+selector in reset, and every other run those of commit ``546a245``, which had
+no rail reset. The runs add benches, stimuli and a configuration but change no
+netlist. ``signoff sim`` ends each log with "Not a sign-off",
 and no figure below signs a row off.
 
 Running them
@@ -66,6 +69,11 @@ when one of its rows fails or gets no figure, and its log says which.
      - paced
      - ff_hot
      - 34 min
+   * - ``make powerup_core``
+     - powerup_core, 100 us and 1 ms ramps
+     - tt, ss_cold, ff_hot
+     - 33 min with ``JOBS=6`` (250 to 270 s a 100 us run, 1,550 to
+       1,630 s a 1 ms run)
 
 The configuration is ``runs/outside_ci.toml``. It is kept out of
 ``signoff/`` so that CI does not run it. It copies the corners of the
@@ -427,6 +435,60 @@ The same window at bench pacing gives 913 at ff_hot (common-mode middle run),
 so pacing moves the code by 2 LSB, and the other 2.2 LSB are already there at
 bench pacing.
 
+Core power-up
+-------------
+
+``make powerup_core`` runs ``bench/powerup_core.sp``: ``cs_core`` alone, with
+VDD and VREF ramped together over 100 us or 1 ms, the logic's levels following
+VDD, every control at its reset value and ``rail_rst`` high until 3.5 us after
+the ramp ends. The inputs sit at 0.50 V behind 1 kohm with 1 pF at each pin.
+It prints ``vneg`` and the four selector gates at reset release, 3.25 us after
+the ramp, and 20 us later, after the rails have started. It has no row, because the power-up
+bench in CI holds the codes after such a ramp at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, ramp
+     - ``vneg`` at release
+     - Gates at release
+     - ``vneg`` 20 us later
+     - Gates 20 us later
+   * - tt, 100 us
+     - 2.1 uV
+     - 0.5 uV
+     - -303.7 mV
+     - -303.7 mV
+   * - tt, 1 ms
+     - 2.0 uV
+     - 0.5 uV
+     - -303.7 mV
+     - -303.7 mV
+   * - ss_cold, 100 us
+     - 1.0 uV
+     - 0.1 uV
+     - -297.4 mV
+     - -297.4 mV
+   * - ss_cold, 1 ms
+     - 0.9 uV
+     - 0.1 uV
+     - -297.4 mV
+     - -297.4 mV
+   * - ff_hot, 100 us
+     - 50.9 uV
+     - 12.3 uV
+     - -299.5 mV
+     - -299.5 mV
+   * - ff_hot, 1 ms
+     - 50.9 uV
+     - 12.3 uV
+     - -299.5 mV
+     - -299.5 mV
+
+All four gates of a run agree to the digits shown. The gates are at ground
+when reset is released and follow ``vneg`` once the rails run, so every
+selector switch is off before the first strobe.
+
 Level-shifter flip
 ------------------
 
@@ -489,6 +551,9 @@ runs and hold the same cards; the other three were not compared.
    * - paced window
      - ``paced_window``
      - ``e1ba785``
+   * - core power-up
+     - ``powerup_core``
+     - the commit that adds ``make powerup_core``
    * - shifter flip
      - ``shifter_flip``
      - the commit that returns the selector and the top reset to the netlists

@@ -1,5 +1,5 @@
 * cs_hold_rails
-.subckt cs_hold_rails clk vref vpos vneg vdd vss
+.subckt cs_hold_rails clk rst vref vpos vneg vdd vss
 
 * Both rails are capacitive dividers of VREF, refreshed every clock cycle. The
 * node x swings from ground to VREF, and it moves b by 0.3 VREF through C1 against
@@ -38,6 +38,13 @@ XM6 b rail_late b_join vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, joins b
 XM11 b_join phase_lo_b vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, opens before x rises
 XC5 vneg vss cap_cmim w=72.98u l=72.98u $ 8 pF, a 250 fC packet moves vneg by 30 mV
 
+* hold vneg at ground through reset
+* Nothing refreshes vneg while the clock is stopped in reset, and at 85 C leakage
+* would lift it. rst swings from vneg to VDD and falls before the first rail clock
+* edge. The clamp then holds vneg's full depth off, so it is stacked.
+XM13 vss rst clamp_mid vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage into vneg
+XM14 clamp_mid rst vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, stacked against leakage into vneg
+
 * vpos divider, VREF C3 / (C3 + C4) above VREF
 XC3 e x cap_cmim w=53.39u l=53.39u $ C3, 4.3 pF, 2 % over 0.35 for the shifter's own load
 XC4 e vss cap_cmim w=71.59u l=71.59u $ C4, 7.7 pF, 12 pF in all holds 80 nA within 15 mV
@@ -57,4 +64,6 @@ XCW5 clamp_gate vss cparasitic c=1f $ wire estimate
 XCW7 b_join vss cparasitic c=0.5f $ wire estimate
 XCW8 e_join vss cparasitic c=0.5f $ wire estimate
 XCW6 clk vss cparasitic c=2f $ wire estimate
+XCW9 rst vss cparasitic c=2f $ wire estimate
+XCW10 clamp_mid vss cparasitic c=0.2f $ wire estimate
 .ends cs_hold_rails

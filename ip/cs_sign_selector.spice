@@ -1,5 +1,5 @@
 * cs_sign_selector
-.subckt cs_sign_selector inp inn busp busn pos neg vneg vdd vss
+.subckt cs_sign_selector inp inn busp busn pos neg rst vneg vdd vss
 
 * invert pos and neg
 XM1 pos_bar pos vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives two bootstraps
@@ -10,6 +10,9 @@ XM4 neg_bar neg vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for ev
 * Each bootstrap repeats the one in cs_sample_switch with a wider switch and a larger capacitor.
 * Its PMOS n-wells sit on its own top node. The cascodes, XM12, XM13 and their copies share the
 * isolated p-well XW1 on vneg.
+* The cross pairs have no link clamp, so on a slow supply ramp a link can settle low and latch
+* its gate at top. rst (vneg to VDD) pulls each cascode to ground in reset, which overrides the
+* pair and keeps the current of that fight off the unclocked vneg.
 XW1 vneg vdd vss isolbox w=6u l=6u
 
 * inp to busp while pos is high
@@ -25,6 +28,8 @@ XM10 link_pp gate_pp bottom_pp vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the
 XC3 link_pp pos_bar cap_cmim w=4u l=4u $ kicks link, about 25 fF
 XM11 gate_pp vdd cascode_pp vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeps the boosted gate off vneg
 XM12 cascode_pp release_pp vneg vneg sg13_lv_nmos w=0.15u l=0.4u ng=1 $ long, sets the slew of gate
+XM45 cascode_pp rst reset_pp vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ with XM46, beats the cross pair through the cascode in reset
+XM46 reset_pp rst vss vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stacked, it holds vneg's depth off
 XM13 clamp_pp cascode_pp vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds release at vneg while closed
 XR2 release_pp clamp_pp vss rhigh w=0.5u l=100u $ about 300 kohm, so the kick on release beats XM13
 XD1 pos_bar release_pp dpantenna w=0.78u l=0.78u
@@ -44,6 +49,8 @@ XM20 link_nn gate_nn bottom_nn vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the
 XC7 link_nn pos_bar cap_cmim w=4u l=4u $ kicks link, about 25 fF
 XM21 gate_nn vdd cascode_nn vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeps the boosted gate off vneg
 XM22 cascode_nn release_nn vneg vneg sg13_lv_nmos w=0.15u l=0.4u ng=1 $ long, sets the slew of gate
+XM47 cascode_nn rst reset_nn vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ with XM48, beats the cross pair through the cascode in reset
+XM48 reset_nn rst vss vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stacked, it holds vneg's depth off
 XM23 clamp_nn cascode_nn vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds release at vneg while closed
 XR4 release_nn clamp_nn vss rhigh w=0.5u l=100u $ about 300 kohm, so the kick on release beats XM23
 XD2 pos_bar release_nn dpantenna w=0.78u l=0.78u
@@ -63,6 +70,8 @@ XM30 link_pn gate_pn bottom_pn vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the
 XC11 link_pn neg_bar cap_cmim w=4u l=4u $ kicks link, about 25 fF
 XM31 gate_pn vdd cascode_pn vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeps the boosted gate off vneg
 XM32 cascode_pn release_pn vneg vneg sg13_lv_nmos w=0.15u l=0.4u ng=1 $ long, sets the slew of gate
+XM49 cascode_pn rst reset_pn vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ with XM50, beats the cross pair through the cascode in reset
+XM50 reset_pn rst vss vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stacked, it holds vneg's depth off
 XM33 clamp_pn cascode_pn vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds release at vneg while closed
 XR6 release_pn clamp_pn vss rhigh w=0.5u l=100u $ about 300 kohm, so the kick on release beats XM33
 XD3 neg_bar release_pn dpantenna w=0.78u l=0.78u
@@ -82,6 +91,8 @@ XM40 link_np gate_np bottom_np vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the
 XC15 link_np neg_bar cap_cmim w=4u l=4u $ kicks link, about 25 fF
 XM41 gate_np vdd cascode_np vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeps the boosted gate off vneg
 XM42 cascode_np release_np vneg vneg sg13_lv_nmos w=0.15u l=0.4u ng=1 $ long, sets the slew of gate
+XM51 cascode_np rst reset_np vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ with XM52, beats the cross pair through the cascode in reset
+XM52 reset_np rst vss vneg sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stacked, it holds vneg's depth off
 XM43 clamp_np cascode_np vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds release at vneg while closed
 XR8 release_np clamp_np vss rhigh w=0.5u l=100u $ about 300 kohm, so the kick on release beats XM43
 XD4 neg_bar release_np dpantenna w=0.78u l=0.78u
@@ -121,5 +132,10 @@ XCW29 release_np vss cparasitic c=0.5f $ wire estimate
 XCW30 clamp_np vss cparasitic c=0.5f $ wire estimate
 XCW31 pos_bar vss cparasitic c=2f $ wire estimate
 XCW32 neg_bar vss cparasitic c=2f $ wire estimate
+XCW33 rst vss cparasitic c=3f $ reset line to four bootstraps
+XCW34 reset_pp vss cparasitic c=0.2f $ wire estimate
+XCW35 reset_nn vss cparasitic c=0.2f $ wire estimate
+XCW36 reset_pn vss cparasitic c=0.2f $ wire estimate
+XCW37 reset_np vss cparasitic c=0.2f $ wire estimate
 
 .ends cs_sign_selector

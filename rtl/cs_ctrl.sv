@@ -16,6 +16,7 @@ module cs_ctrl (
   output logic       top_short,
   output logic       cmp_clk,
   output logic       rail_clk,
+  output logic       rail_rst,
   output logic [9:0] code,
   output logic       valid,
   output logic       busy,
@@ -73,6 +74,13 @@ module cs_ctrl (
   end
 
   assign rail_clk = rail_count[1];
+
+  // Hold vneg at ground until the first clock edge after reset, because the
+  // unclocked rails would float up with leakage and open the held switches.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rail_rst <= 1'b1;
+    else        rail_rst <= 1'b0;
+  end
 
   // strobes, slots and conversion steps
   always_ff @(posedge clk or negedge rst_n) begin

@@ -9,11 +9,11 @@
 // ranges.
 module cs_ctrl_cosim (
   input  wire [4:0]  controls,
-  output wire [27:0] switches,
+  output wire [28:0] switches,
   output wire [29:0] results
 );
 
-  logic       sel_pos, sel_neg, top_rst, top_short, cmp_clk, rail_clk, valid, busy, overrun;
+  logic       sel_pos, sel_neg, top_rst, top_short, cmp_clk, rail_clk, rail_rst, valid, busy, overrun;
   logic [7:0] trk, grp_off;
   logic [9:0] dacp, dacn, code;
   logic [2:0] slot;
@@ -22,10 +22,10 @@ module cs_ctrl_cosim (
     .clk(controls[4]), .rst_n(controls[3]), .sample(controls[2]), .coef(controls[1]),
     .cmp(controls[0]),
     .sel_pos, .sel_neg, .trk, .grp_off, .dacp, .dacn, .top_rst, .top_short,
-    .cmp_clk, .rail_clk, .code, .valid, .busy, .slot, .overrun
+    .cmp_clk, .rail_clk, .rail_rst, .code, .valid, .busy, .slot, .overrun
   );
 
-  assign switches = {sel_pos, sel_neg, trk, grp_off, dacp};
+  assign switches = {sel_pos, sel_neg, trk, grp_off, dacp, rail_rst};
   assign results  = {dacn, top_rst, top_short, cmp_clk, rail_clk, code, valid, busy, slot, overrun};
 
 endmodule

@@ -3,11 +3,18 @@
 lappend auto_path [file dirname [file normalize [info script]]]
 package require cssar
 
-if {$argc != 1} {
-    puts stderr "usage: tclsh scripts/code_post.tcl CASES"
+# A power-up bench judges the first window after reset as well.
+set discard 1
+set arguments $argv
+if {[lindex $arguments 0] eq "-judge-first"} {
+    set discard 0
+    set arguments [lrange $arguments 1 end]
+}
+if {[llength $arguments] != 1} {
+    puts stderr "usage: tclsh scripts/code_post.tcl ?-judge-first? CASES"
     exit 2
 }
-set cases [lindex $argv 0]
+set cases [lindex $arguments 0]
 foreach name {SIGNOFF_DIR SIGNOFF_VREF} {
     if {![info exists env($name)]} {
         puts stderr "code_post: $name is not set"
@@ -22,11 +29,11 @@ if {[info exists env(SIGNOFF_PART)]} {
     set part $env(SIGNOFF_PART)
 }
 
-# windows of this part, the first one discarded after reset
+# windows of this part, the first one discarded after reset unless judged
 set windows [lmap window [cssar::read_windows $cases] {
     expr {[dict get $window part] == $part ? $window : [continue]}
 }]
-if {[llength $windows] < 2} {
+if {[llength $windows] < 1 + $discard} {
     puts stderr "code_post: part $part has no judged window"
     exit 1
 }
@@ -41,7 +48,7 @@ foreach window $windows code $codes {
     set ideal [cssar::ideal_value $s $vref]
     set note [format "window %d %s: code %d, ideal %d (%.2f), error %+.2f LSB" $index \
         [dict get $window name] $code [cssar::ideal_code $s $vref] $ideal [expr {$code - $ideal}]]
-    if {$index == 0} {
+    if {$index == 0 && $discard} {
         puts "$note, discarded"
     } else {
         puts $note
@@ -51,5 +58,5 @@ foreach window $windows code $codes {
     incr index
 }
 lassign [cssar::worst_error $judged $ideals] worst largest
-puts [format "worst window %d" [expr {$worst + 1}]]
+puts [format "worst window %d" [expr {$worst + $discard}]]
 puts [format "max_error_lsb = %.3f" $largest]

@@ -10,7 +10,6 @@ set reset_release 1.75e-6
 # The first strobe waits this long after reset release, so the hold rails
 # are ready and busy has fallen.
 set startup_allowance 18e-6
-set first_strobe [expr {int(round(($reset_release + $startup_allowance) / $period + 0.5))}]
 set bench_spacing 8
 set conversion_gap 16
 set code_delay 15.25
@@ -42,8 +41,9 @@ proc steps {initial changes} {
     return [join $points]
 }
 
-proc write_stimulus {cases output common_mode} {
-    global period reset_release first_strobe bench_spacing conversion_gap code_delay
+proc write_stimulus {cases output common_mode reset_release} {
+    global period startup_allowance bench_spacing conversion_gap code_delay
+    set first_strobe [expr {int(round(($reset_release + $startup_allowance) / $period + 0.5))}]
 
     # windows by part; every part keeps the same timing
     set windows [cssar::read_windows $cases]
@@ -149,17 +149,38 @@ proc write_stimulus {cases output common_mode} {
 # options before the cases
 set common_mode 0.5
 set arguments $argv
-if {[lindex $arguments 0] eq "-common-mode"} {
-    set common_mode [lindex $arguments 1]
-    set arguments [lrange $arguments 2 end]
-    if {![string is double -strict $common_mode] || $common_mode < 0.3 || $common_mode > 0.7} {
-        puts stderr "code_stimulus: common mode '$common_mode' is not a voltage from 0.3 to 0.7 V"
-        exit 2
+while {[string match -* [lindex $arguments 0]]} {
+    set arguments [lassign $arguments option value]
+    switch -- $option {
+        -common-mode {
+            if {![string is double -strict $value] || $value < 0.3 || $value > 0.7} {
+                puts stderr "code_stimulus: common mode '$value' is not a voltage from 0.3 to 0.7 V"
+                exit 2
+            }
+            set common_mode $value
+        }
+        -reset-release {
+            # Release on a falling clock edge, half a cycle clear of the rising edges.
+            if {![string is double -strict $value] || $value < 1e-6 || $value > 1e-3} {
+                puts stderr "code_stimulus: reset release '$value' is not a time from 1 us to 1 ms"
+                exit 2
+            }
+            set cycles [expr {$value / $period}]
+            if {abs($cycles - floor($cycles) - 0.5) > 1e-6} {
+                puts stderr "code_stimulus: reset release '$value' is not half a cycle after a rising edge"
+                exit 2
+            }
+            set reset_release $value
+        }
+        default {
+            puts stderr "code_stimulus: unknown option '$option'"
+            exit 2
+        }
     }
 }
 if {[llength $arguments] != 2} {
-    puts stderr "usage: tclsh scripts/code_stimulus.tcl ?-common-mode VOLTS? CASES OUTPUT"
+    puts stderr "usage: tclsh scripts/code_stimulus.tcl ?-common-mode VOLTS? ?-reset-release SECONDS? CASES OUTPUT"
     exit 2
 }
-write_stimulus {*}$arguments $common_mode
+write_stimulus {*}$arguments $common_mode $reset_release
 puts "wrote [lindex $arguments 1]"

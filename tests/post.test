@@ -44,3 +44,28 @@ test droop-unsampled {a group that never sampled fails and prints no figure} -bo
     lassign [run_post core_post.tcl droop_unsampled.log droop] status output
     list $status [regexp {code_shift_lsb} $output] [regexp {m4 starts at -1.0000 V} $output]
 } -result {1 0 1}
+
+# code post on the power-up windows, full scale +1 (960) and then -1 (64)
+test code-judge-first {the first window after reset is judged when asked} -body {
+    lassign [run_post code_post.tcl powerup_short_first.log \
+        [list -judge-first [file join $cases powerup_windows.txt]]] status output
+    list $status [regexp -line {^max_error_lsb = 5.000$} $output] [regexp -line {^worst window 0$} $output]
+} -result {0 1 1}
+
+test code-discard-first {without the option the first window is discarded} -body {
+    lassign [run_post code_post.tcl powerup_short_first.log \
+        [list [file join $cases powerup_windows.txt]]] status output
+    list $status [regexp -line {^max_error_lsb = 2.000$} $output] [regexp {discarded} $output]
+} -result {0 1 1}
+
+test code-judge-first-worst {of two judged windows the larger error is the figure} -body {
+    lassign [run_post code_post.tcl powerup_latched.log \
+        [list -judge-first [file join $cases powerup_windows.txt]]] status output
+    list $status [regexp -line {^max_error_lsb = 308.000$} $output] [regexp -line {^worst window 0$} $output]
+} -result {0 1 1}
+
+test code-judge-first-second {a larger error in the second window is the figure} -body {
+    lassign [run_post code_post.tcl powerup_short_second.log \
+        [list -judge-first [file join $cases powerup_windows.txt]]] status output
+    list $status [regexp -line {^max_error_lsb = 5.000$} $output] [regexp -line {^worst window 1$} $output]
+} -result {0 1 1}

@@ -123,3 +123,41 @@ test stimulus-final {the last strobe of a window comes 100 cycles after the seve
 } -cleanup {
     removeFile stimulus.sp
 } -result {24 {16 8 8 8 8 8 8 100 16}}
+
+test stimulus-powerup "the committed powerup stimulus is the generator's output" -setup {
+    set output [makeFile {} stimulus.sp]
+    set saved [pwd]
+    cd $root
+} -body {
+    exec tclsh scripts/code_stimulus.tcl -reset-release 103.25e-6 tests/cases/powerup_windows.txt $output
+    set fresh [open $output]
+    set committed [open [file join bench powerup_stimulus.sp]]
+    set same [expr {[read $fresh] eq [read $committed]}]
+    close $fresh
+    close $committed
+    set same
+} -cleanup {
+    cd $saved
+    removeFile stimulus.sp
+} -result 1
+
+test stimulus-reset-release {rst_n rises at the given time and the first strobe 18 us later} -setup {
+    set output [makeFile {} stimulus.sp]
+} -body {
+    exec tclsh [file join $root scripts code_stimulus.tcl] -reset-release 103.25e-6 \
+        [file join $here cases powerup_windows.txt] $output
+    set reset [source_points $output VRST]
+    set sample [source_points $output VSAMPLE]
+    list [lrange $reset 2 end] [lrange $sample 2 3]
+} -cleanup {
+    removeFile stimulus.sp
+} -result {{103.25u 0 103.252u vdd} {121.25u 0}}
+
+test stimulus-reset-release-edge {a reset release away from a falling clock edge fails} -setup {
+    set output [makeFile {} stimulus.sp]
+} -body {
+    exec tclsh [file join $root scripts code_stimulus.tcl] -reset-release 103e-6 \
+        [file join $here cases powerup_windows.txt] $output
+} -cleanup {
+    removeFile stimulus.sp
+} -returnCodes error -match glob -result {*not half a cycle after a rising edge*}

@@ -19,22 +19,22 @@ inp ─┐ cs_sign_selector  busp  8 x cs_sample_switch ──► cs_unit_array 
 inn ─┘ (pos, neg)        busn  8 x cs_sample_switch ──► cs_unit_array (N half) ── topn ─┤
      8 x cs_level_shifter, 20 x cs_bit_buffer ─► 48 x cs_plate_driver (level / off)    ├─► cs_comparator ─┐
                                   cs_top_reset (VCM, P-N short, bridges)                │                  │
-                                  cs_hold_rails (vpos, vneg) ── clk                     │                  │
+                 cs_hold_rails (vpos, vneg) ── rail_clk, rail_rst (shifted)             │                  │
 clk, rst_n, sample, coef ────────────────────────► cs_ctrl (SystemVerilog, d_cosim) ◄──┴──────────────────┘
 code[9:0], valid, busy, slot[2:0], overrun ◄─────────┘
 ```
 
 | Block | File | Count |
 |---|---|---|
-| Sign selector, four bootstrapped switches | `ip/cs_sign_selector.spice` | 1 |
+| Sign selector, four bootstrapped switches, their gates held at ground in reset | `ip/cs_sign_selector.spice` | 1 |
 | Bootstrapped group sampling switch | `ip/cs_sample_switch.spice` | 16 |
 | Unit capacitor array, 79 cap_cmim | `ip/cs_unit_array.spice` | 2 |
-| Level shifter of the group off controls | `ip/cs_level_shifter.spice` | 8 |
+| Level shifter of the group off controls and of the rail reset | `ip/cs_level_shifter.spice` | 9 |
 | Bit buffer, drives a level line or a node that never holds | `ip/cs_bit_buffer.spice` | 20 |
 | Group switch from a held node to its level line | `ip/cs_plate_driver.spice` | 48 |
 | Top-plate reset and VCM | `ip/cs_top_reset.spice` | 1 |
 | StrongARM comparator | `ip/cs_comparator.spice` | 1 |
-| Hold rails vneg and vpos | `ip/cs_hold_rails.spice` | 1 |
+| Hold rails vneg and vpos, vneg held at ground in reset | `ip/cs_hold_rails.spice` | 1 |
 | Array side: arrays, sampling and group switches, shifters, buffers, top reset | `ip/cs_dac.spice` | 1 |
 | Analog core, all of the above | `ip/cs_core.spice` | 1 |
 | Channel with the logic through d_cosim | `ip/cs_channel.spice` | 1 |
@@ -52,6 +52,7 @@ that is not met. The margin is the limit less the worst figure.
 |---|---|---|---|---|---|---|
 | code_typical | 2 LSB | 2.0 LSB (part 1, 958 for 960), 1.2 LSB (part 2) | 0 | tt | pre-run code, CI | met |
 | code_corners | 3 LSB | 2.0 and 2.2 LSB at ff_hot, 1.0 and 1.2 LSB at ss_cold | 0.8 LSB | tt, ss_cold, ff_hot | pre-run code, CI | met |
+| powerup_code | 3 LSB | 2.0 LSB (958 for 960, 66 for 64) after a 100 us supply ramp in reset | 1.0 LSB | ff_hot | pre-run powerup | met |
 | droop | 1.5 LSB | 0.70 LSB | 0.80 LSB | ff_hot | pre-run droop, CI | met |
 | droop_stretch | 1.0 LSB | 0.70 LSB | 0.30 LSB | ff_hot | pre-run droop | met |
 | group_weight | 0.3 % | no figure: 26 of 30 samples stop early; the 4 that end give at most 0.107 % | | tt, 30 samples | CI | pending |
@@ -63,8 +64,8 @@ that is not met. The margin is the limit less the worst figure.
 | switch_gate_channel | 1.65 V | 1.91 V at the selector's link | | ff_hot | pre-run switch | pending |
 | switch_oxide | 1.65 V | 2.21 V gate to body | | ff_hot | pre-run switch | pending |
 | startup | 100 us | 5.08 to 5.25 us | 95 us | tt, ss_cold, ff_hot | pre-run startup | met |
-| startup_vneg | 30 mV | 5.9 to 29.2 mV | 0.8 mV | tt, ss_cold, ff_hot | pre-run startup | met |
-| startup_vpos | 30 mV | 3.4 to 27.4 mV | 2.6 mV | tt, ss_cold, ff_hot | pre-run startup | met |
+| startup_vneg | 30 mV | 5.9 to 29.3 mV | 0.7 mV | tt, ss_cold, ff_hot | pre-run startup | met |
+| startup_vpos | 30 mV | 3.4 to 27.5 mV | 2.5 mV | tt, ss_cold, ff_hot | pre-run startup | met |
 | comparator offset | mean within 1 mV, sigma 1.95 mV | mean -0.08 mV, sigma 1.27 mV | 0.68 mV of sigma | tt, 30 samples | CI | met |
 | model_agreement, logic and flow rows | | not built | | | | pending |
 
@@ -79,7 +80,8 @@ The runs outside CI (`doc/runs_outside_ci.rst`, schematic) hold the code row at 
 input common-mode range (2.2 LSB at most) and with two strobes 50 us apart at ff_hot (1.6 LSB).
 A full-scale window paced at 20 kS/s misses it at ff_hot (911 for 915.2, 4.2 LSB), and at the
 crossed corners the sampling switches stop tracking at ss_cold with best-case resistors or
-capacitors. Both are on `signoff/pending`.
+capacitors. Both are on `signoff/pending`. In the core power-up runs the selector's gates and
+`vneg` are at ground at reset release after 100 us and 1 ms supply ramps at tt, ss_cold and ff_hot.
 
 ## Running it
 
