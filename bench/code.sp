@@ -22,6 +22,8 @@ XDUT inp inn vref clk rst_n sample coef code9 code8 code7 code6 code5 code4 code
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * Start from power-up: an operating point of the whole channel takes minutes and often fails,
 * and the logic holds every switch off through reset.
-.option method=gear
+* Tighten reltol, because at the default part 2 at ss_cold stopped with "timestep too small"
+* on the edge that raises valid in its last window.
+.option method=gear reltol=1e-4
 .tran 2n {window_stop} 0 100n uic
 .end

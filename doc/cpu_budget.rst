@@ -20,12 +20,12 @@ netlists, with eight runs sharing the eight cores.
    * - Run
      - Simulated time
      - CPU time
-   * - code, one part at tt (six windows)
+   * - code, one part at tt (six windows), reltol=1e-4 (pre-run, not from CI)
      - 236 us
-     - 1,696 to 1,700 s (7.2 s per us)
-   * - code, one part at ss_cold or ff_hot
+     - 2,239 and 2,271 s (9.5 s per us)
+   * - code, one part at ss_cold or ff_hot, reltol=1e-4 (pre-run, not from CI)
      - 236 us
-     - 1,682 to 1,788 s
+     - 2,210 to 2,423 s
    * - ripple at tt and ss_cold
      - two windows twice
      - 1,531 and 1,429 s
@@ -54,9 +54,10 @@ netlists, with eight runs sharing the eight cores.
      -
      - about 2 s
 
-An earlier CI run of the same netlists gave 9.5 s per microsecond for the
-code parts at tt, so the figure moves by about a quarter with the load on the
-machine. The first build took 11.8 s per simulated microsecond at tt. The drivers on
+Without reltol=1e-4 the code parts took 1,068 to 1,144 s (4.5 to 4.8 s per
+us) in the CI run of commit ``5913048`` and 1,682 to 1,788 s in that of
+``0355fe1``, so the figure moves with the load on the machine, and
+reltol=1e-4 about doubles it. The first build took 11.8 s per simulated microsecond at tt. The drivers on
 level lines removed about 270 MOSFETs, and the stacked sampling switches added
 some back. The plan's aim of 4 s per microsecond is not reached.
 
@@ -71,7 +72,7 @@ CI table
      - CPU estimate
    * - code
      - 6 (two parts at tt, ss_cold and ff_hot)
-     - 28 to 30 min a run
+     - 37 to 41 min a run
    * - ripple
      - 2 (tt, ss_cold)
      - 24 to 26 min a run
@@ -100,7 +101,7 @@ CI table
      - 30 samples at tt
      - 1 min a sample
 
-That is about 360 CPU-minutes. The clean-clone CI run of commit ``0355fe1``,
+That is about 420 CPU-minutes. The clean-clone CI run of commit ``0355fe1``,
 before the power-up bench, took 56 minutes on 8 cores (``signoff run`` 3,339 s
 of it): the six code runs went
 first, and the two ripple runs started only after them. It misses the aim of

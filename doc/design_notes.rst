@@ -313,7 +313,16 @@ release with the default tolerances, and with reltol=1e-4 alone, with KLU or
 with gmin=1e-11 added. It ran to its end with reltol=1e-4 and trtol=1. At
 ss_cold that still stopped 6.75 us after release, and the run ended only once
 the rail clock and reset edges came 1.1 ns after the clock edge, as the
-channel's bridges place them. The deck now does both. The
+channel's bridges place them. The deck now does both. With the
+power-up reset in the selector, part 2 of the code bench at ss_cold stopped
+at 235.003 us, on the edge that raises ``valid`` in its last window (CI run of
+commit "Hold the hold rails and the sign selector's bootstraps off through
+reset"). In scratch copies, not kept, KLU carried that part to its end but
+stopped part 1 at 121.5 us, a single reset device in place of each stacked
+pair stopped part 1 at 229.75 us, and 1 fF on the new stack nodes with KLU
+stopped part 2 again at 235.003 us. With reltol=1e-4 all six parts ran to
+their end, the five that CI had finished with the same codes, so the code
+bench now sets it, at about twice the CPU. The
 code bench at ss_cold stopped 170 ns after the selector opened with the
 selector's clamps and shorter release devices (see the sampling switches
 above).
